@@ -1,0 +1,54 @@
+"""Wake from power-down with a dc input"""
+
+import sys
+
+import numpy as np
+
+from lullwake import decks, signals, spice, transient, trim
+from lullwake.signals import MeasurementError
+
+RELEASE = 500e-9
+FIRST_RISE = 510e-9
+CLOCKS = 225
+INPUT_FS = 0.5
+WINDOW = (3.0e-6, 4.5e-6)
+SETTLED = 1.7e-6
+MEAN_LENGTH = 64
+
+
+def main():
+    env = spice.Environment()
+    trim1, trim2, _ = trim.search(env)
+
+    # Hold PD for 0.5 us with a dc input at half full scale
+    vcm = env.params["vcm"]
+    side = INPUT_FS * decks.FULL_SCALE / 2
+    window = (RELEASE + WINDOW[0], RELEASE + WINDOW[1])
+    run = transient.simulate(env, "wake", f"dc {vcm + side:g}", f"dc {vcm - side:g}", decks.pd_pulse(env.vdd, RELEASE),
+                             FIRST_RISE, CLOCKS, trim1, trim2, window)
+
+    # Judge every 64-clock mean that ends between 3.0 and 4.5 us after release
+    means = signals.moving_mean(run.codes, MEAN_LENGTH)
+    ends = run.instants[MEAN_LENGTH - 1:] - RELEASE
+    judged = (ends >= WINDOW[0]) & (ends <= WINDOW[1])
+    if judged.sum() < 10:
+        raise MeasurementError("wake: too few 64-clock means in the judged window")
+    error, index = signals.worst_deviation(means[judged], INPUT_FS)
+
+    # Take the static error over all clocks after the settling budget
+    settled = (run.instants - RELEASE) >= SETTLED
+    static = abs(float(np.mean(run.codes[settled])) - INPUT_FS)
+    spice.progress(f"worst mean {means[judged][index]:.4f} FS at {ends[judged][index] * 1e6:.3f} us")
+
+    print(f"error_pct_fs = {error * 100:.4f}")
+    print(f"static_error_pct_fs = {static * 100:.4f}")
+    print(f"trim1_code = {trim1}")
+    print(f"trim2_code = {trim2}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, FileNotFoundError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

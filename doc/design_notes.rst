@@ -1,0 +1,71 @@
+Design notes
+============
+
+Each section records a failure met while building lullwake, its cause and its fix.
+
+Trim search latched the op-amps at ground
+-----------------------------------------
+
+The first trim search held each integrator's dc point with a 10 H bench
+inductor from every op-amp output to its own virtual ground. The operating
+point came out with both outputs and both inputs of each op-amp near 0 V and
+the supply current at 108 uA, so no code gave a unity-gain crossing.
+
+Cause: the inductors tie the input common mode to the output common mode.
+With the inputs at 0 V the NMOS input pair is off, the first-stage outputs
+rise, the second stage turns off and its current sources pull the outputs to
+0 V, which is a consistent second solution of the loop. Nodesets did not move
+the solver out of it.
+
+Fix: the hold acts on the differential mode alone. A bench servo senses each
+integrator's differential output through a 1 s low-pass and feeds a
+transconductance of 1 mS into the two virtual grounds in opposite directions.
+It leaves the common mode to R1, the DAC units and the CMFB, and it is below
+0.0001% of the integrator's admittance at 1 MHz.
+
+Trim search met a spurious operating point
+------------------------------------------
+
+With the servo in place, two of the sixteen codes (9 and 13 at the typical
+corner) still gave no crossing. Their operating point had the first virtual
+grounds at 2.1 V and -0.8 V, beyond the rails, with junctions forward biased
+and the op-amps out of their linear range.
+
+Cause: gmin stepping wandered into a point where the servo pushes current
+into a saturated op-amp, which no longer closes the loop.
+
+Fix: nodesets on the integrator nodes (0.6 V), the servo nodes (0 V) and the
+output code bits (0 V) start Newton at the intended state. All sixteen codes
+converge at every corner run since.
+
+Stopped latches made the AC matrix singular
+-------------------------------------------
+
+With the clock stopped, ngspice reported a singular matrix at flip-flop nodes
+of the quantizer for some codes, and the search lost those codes.
+
+Cause: transmission gates that are off leave latch nodes connected only to
+gates.
+
+Fix: the trim deck sets ``rshunt``. One teraohm to ground was not enough:
+code 12 at the typical corner then failed gmin stepping, source stepping and
+the transient operating point. One gigaohm converged codes 11 to 14 in 22 s
+each, and it is 0.004% of R1, so it changes no unity-gain frequency.
+
+The 400-clock transient took about an hour
+------------------------------------------
+
+The first whole-modulator transient at the typical corner had run 19 minutes
+without finishing. A 150 ns copy showed 20 ms per Newton iteration and about
+350 iterations a clock, so 400 clocks would have taken about 90 minutes.
+
+Cause: device evaluation. Some 900 PSP transistors and 750 rppd instances
+(each an OSDI r3_cmc with internal nodes) load for 8 to 10 ms per iteration,
+and the sparse solver's factorization added as much again. The 1e-4 relative
+tolerance doubled the iterations.
+
+Fix: the transient decks use KLU, ngspice's default relative tolerance of
+1e-3 and a 2 ns maximum step. The same 150 ns copy then needed 2257
+iterations instead of 5235, with 1.9 s of factorization instead of 12.6 s.
+The DAC units keep their 21 and 29 segments, because the segment count is
+what makes their distributed delay visible.

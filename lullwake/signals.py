@@ -1,0 +1,99 @@
+"""Output-code arithmetic and tone measurement"""
+
+import math
+
+import numpy as np
+
+LEVELS = 7
+
+
+class MeasurementError(ValueError):
+    """A record that cannot be measured"""
+
+
+def finite_array(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size < minimum:
+        raise MeasurementError(f"{name}: need a flat record of at least {minimum} values, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name}: record holds a non-finite value")
+    return array
+
+
+def thermometer_count(bits, vdd):
+    """Ones in each row of a (samples x 7) table of flip-flop output voltages."""
+    table = np.asarray(bits, dtype=float)
+    if table.ndim != 2 or table.shape[1] != LEVELS:
+        raise MeasurementError(f"thermometer: need {LEVELS} columns, got shape {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError("thermometer: record holds a non-finite value")
+    if vdd <= 0:
+        raise MeasurementError("thermometer: supply must be positive")
+
+    # Reject undecided levels instead of rounding them
+    high = table > 0.9 * vdd
+    low = table < 0.1 * vdd
+    undecided = ~(high | low)
+    if undecided.any():
+        row, column = np.argwhere(undecided)[0]
+        raise MeasurementError(f"thermometer: d{column} at sample {row} is {table[row, column]:.3f} V, between 10% and 90% of vdd")
+    return high.sum(axis=1)
+
+
+def code_value(count):
+    """Full-scale value of a thermometer count: 0 gives -1, 7 gives +1."""
+    counts = np.asarray(count)
+    if np.any(counts < 0) or np.any(counts > LEVELS):
+        raise MeasurementError("code value: count outside 0 to 7")
+    return (2.0 * counts - LEVELS) / LEVELS
+
+
+def sine_fit(samples, cycles_per_sample):
+    """Three-parameter least-squares sine fit at a known frequency (IEEE 1241).
+
+    Returns amplitude, phase in radians of a cosine, and offset."""
+    record = finite_array(samples, "sine fit", minimum=4)
+    if not 0 < cycles_per_sample < 0.5:
+        raise MeasurementError("sine fit: frequency must lie between 0 and half the sample rate")
+    angle = 2 * math.pi * cycles_per_sample * np.arange(record.size)
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones(record.size)])
+    (a, b, offset), *_ = np.linalg.lstsq(basis, record, rcond=None)
+    return math.hypot(a, b), math.atan2(-b, a), offset
+
+
+def dbfs(amplitude):
+    if amplitude <= 0:
+        raise MeasurementError("dBFS: amplitude must be positive")
+    return 20 * math.log10(amplitude)
+
+
+def moving_mean(values, length=64):
+    record = finite_array(values, "moving mean", minimum=length)
+    window = np.ones(length) / length
+    return np.convolve(record, window, mode="valid")
+
+
+def worst_deviation(values, target):
+    """Largest |value - target| of a record, and its index."""
+    record = finite_array(values, "worst deviation")
+    deviation = np.abs(record - target)
+    index = int(np.argmax(deviation))
+    return float(deviation[index]), index
+
+
+def sample_times(first_edge, period, count, offset):
+    return first_edge + period * np.arange(count) + offset
+
+
+def sample(time, values, instants):
+    """Linear interpolation of a waveform at given instants, all inside the record."""
+    time = finite_array(time, "sample time", minimum=2)
+    values = finite_array(values, "sample values", minimum=2)
+    if time.size != values.size:
+        raise MeasurementError("sample: time and values differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("sample: time is not ordered")
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasurementError("sample: an instant lies outside the record")
+    return np.interp(instants, time, values)

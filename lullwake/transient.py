@@ -1,0 +1,98 @@
+"""Clocked transient of the whole modulator"""
+
+import numpy as np
+
+from . import decks, spice
+from .signals import MeasurementError, code_value, thermometer_count
+
+OUTPUTS = [f"d{bit}" for bit in range(7)]
+INTERNAL = ["v1p", "v1n", "v2p", "v2n"]
+SUPPLIES = ["vvdd", "vvrefp", "vvrefn"]
+GRID = 0.5e-9
+MAX_STEP = 2e-9
+SAMPLE_OFFSET = 0.95 * decks.CLOCK_PERIOD
+
+
+class Run:
+    """Sampled output codes, internal swings and supply currents of one transient."""
+
+    def __init__(self, time, table, first_rise, clocks, vdd, currents):
+        self.time = time
+        self.table = table
+        self.first_rise = first_rise
+        self.currents = currents
+
+        # Sample each clock's code just before the next rising edge
+        instants = first_rise + decks.CLOCK_PERIOD * np.arange(clocks) + SAMPLE_OFFSET
+        if instants[-1] > time[-1]:
+            raise MeasurementError("transient ends before the last sample")
+        columns = [np.interp(instants, time, table[name]) for name in OUTPUTS]
+        self.instants = instants
+        self.counts = thermometer_count(np.column_stack(columns), vdd)
+        self.codes = code_value(self.counts)
+
+    def peak(self, plus, minus, first_clock, last_clock):
+        """Largest differential magnitude between two clocks, between samples too."""
+        start = self.first_rise + first_clock * decks.CLOCK_PERIOD
+        stop = self.first_rise + (last_clock + 1) * decks.CLOCK_PERIOD
+        window = (self.time >= start) & (self.time <= stop)
+        if not window.any():
+            raise MeasurementError("peak: empty window")
+        return float(np.max(np.abs(self.table[plus][window] - self.table[minus][window])))
+
+
+def deck(env, header, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
+    """Transient deck writing a uniform table of outputs and internal nodes."""
+    vdd = env.vdd
+    stop = first_rise + clocks * decks.CLOCK_PERIOD
+    saved = [f"v({name})" for name in OUTPUTS] + [f"v(xdut.{name})" for name in INTERNAL]
+    start, end = window
+    lines = [
+        "* modulator transient",
+        header,
+        f".include {env.netlist}",
+        decks.parents(env.root),
+        decks.pins(vdd, env.params, vinp, vinn, decks.clock_pulse(vdd, first_rise), pd, trim1, trim2),
+        # Relax reltol to ngspice's default and use KLU: device loads dominate, and
+        # 400 clocks at 1e-4 with the sparse solver took about an hour
+        ".options reltol=1e-3 klu",
+        ".save " + " ".join(saved) + " " + " ".join(f"i({source})" for source in SUPPLIES),
+        f".tran {GRID:g} {stop:g} 0 {MAX_STEP:g}",
+        ".control",
+        "set noaskquit",
+        "run",
+    ]
+    for source in SUPPLIES:
+        lines.append(f"meas tran avg_{source} avg i({source}) from={start:g} to={end:g}")
+        lines.append(f"echo \"current {source} $&avg_{source}\"")
+    lines += [
+        "linearize " + " ".join(saved),
+        "wrdata table.txt " + " ".join(saved),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def currents(log):
+    found = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "current" and words[1] in SUPPLIES:
+            try:
+                found[words[1]] = float(words[2])
+            except ValueError:
+                raise MeasurementError(f"unreadable current line '{line}'") from None
+    missing = [source for source in SUPPLIES if source not in found]
+    if missing:
+        raise MeasurementError(f"no mean current for {missing}")
+    return found
+
+
+def simulate(env, name, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
+    text = deck(env, env.header.read_text(), vinp, vinn, pd, first_rise, clocks, trim1, trim2, window)
+    folder = env.folder / name
+    log = spice.run(text, folder, name)
+    time, table = spice.read_table(folder / "table.txt", OUTPUTS + INTERNAL)
+    return Run(time, table, first_rise, clocks, env.vdd, currents(log))
