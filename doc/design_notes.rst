@@ -69,3 +69,21 @@ Fix: the transient decks use KLU, ngspice's default relative tolerance of
 iterations instead of 5235, with 1.9 s of factorization instead of 12.6 s.
 The DAC units keep their 21 and 29 segments, because the segment count is
 what makes their distributed delay visible.
+
+The transient stopped at a clock edge
+-------------------------------------
+
+With the faster settings the tone transient stopped at 1.01 us with a
+timestep too small at node vdd. Tightening reltol back to 1e-4, or leaving
+out KLU, stopped it at the same instant. Moving the clock by 0.24 ns moved
+the stop to a rising clock edge at 70 ns, and trapezoidal integration or a
+gmin of 1e-10 did not help.
+
+Cause: nodes of the flip-flops' transmission gates and the comparators'
+latches are briefly left with only gate connections while the clock edge
+passes, and Newton cannot converge on them. The same nodes made the trim
+search's matrix singular.
+
+Fix: the transient decks set ``rshunt=1e9`` as the trim deck does. The 1.1 us
+run then finished in 19209 iterations, 4 a timepoint instead of 8. The shunts
+add about 2 uA to the supply current, 0.2% of it.

@@ -10,6 +10,7 @@ INTERNAL = ["v1p", "v1n", "v2p", "v2n"]
 SUPPLIES = ["vvdd", "vvrefp", "vvrefn"]
 GRID = 0.5e-9
 MAX_STEP = 2e-9
+TIMEOUT = 6000
 SAMPLE_OFFSET = 0.95 * decks.CLOCK_PERIOD
 
 
@@ -54,8 +55,10 @@ def deck(env, header, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
         decks.parents(env.root),
         decks.pins(vdd, env.params, vinp, vinn, decks.clock_pulse(vdd, first_rise), pd, trim1, trim2),
         # Relax reltol to ngspice's default and use KLU: device loads dominate, and
-        # 400 clocks at 1e-4 with the sparse solver took about an hour
-        ".options reltol=1e-3 klu",
+        # 400 clocks at 1e-4 with the sparse solver took about an hour. The 1 Gohm
+        # shunt keeps latch nodes that are briefly left floating at a clock edge
+        # from stopping the run with a timestep too small
+        ".options reltol=1e-3 klu rshunt=1e9",
         ".save " + " ".join(saved) + " " + " ".join(f"i({source})" for source in SUPPLIES),
         f".tran {GRID:g} {stop:g} 0 {MAX_STEP:g}",
         ".control",
@@ -93,6 +96,6 @@ def currents(log):
 def simulate(env, name, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
     text = deck(env, env.header.read_text(), vinp, vinn, pd, first_rise, clocks, trim1, trim2, window)
     folder = env.folder / name
-    log = spice.run(text, folder, name)
+    log = spice.run(text, folder, name, timeout=TIMEOUT)
     time, table = spice.read_table(folder / "table.txt", OUTPUTS + INTERNAL)
     return Run(time, table, first_rise, clocks, env.vdd, currents(log))
