@@ -84,6 +84,25 @@ latches are briefly left with only gate connections while the clock edge
 passes, and Newton cannot converge on them. The same nodes made the trim
 search's matrix singular.
 
-Fix: the transient decks set ``rshunt=1e9`` as the trim deck does. The 1.1 us
-run then finished in 19209 iterations, 4 a timepoint instead of 8. The shunts
-add about 2 uA to the supply current, 0.2% of it.
+Fix: the transient decks set ``rshunt``. With 1 Gohm the 1.1 us tone run
+finished in 19209 iterations, 4 a timepoint instead of 8, but the wake runs
+then stopped the same way at 0.69 us (typical) and 0.57 us (slow). 15 pF of
+decoupling on VDD did not move that stop; 100 Mohm passed it with half the
+iterations. The transient decks therefore use 100 Mohm. The shunts draw
+about 20 uA from the supplies, so the active current is read about 2% high,
+and they load each virtual ground with 0.04% of R1's conductance.
+
+The trim search met spurious points again
+-----------------------------------------
+
+The first whole sign-off run lost code 3 at the fast corner in the trim
+search, a ugf point at the slow corner (-40 C, 1.14 V) and code 4 of the
+loops bench, each with an operating point far from the intended one.
+
+Cause: the servo could push up to several hundred microamperes into a
+virtual ground, so Newton could still settle where a saturated op-amp no
+longer closes the loop.
+
+Fix: the servo's current is limited to 20 uA by a tanh, twice the largest
+DAC imbalance. Code 3 at the fast corner then converged, and codes 2 and 4
+gave the same frequencies to five digits.

@@ -55,10 +55,11 @@ def deck(env, header, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
         decks.parents(env.root),
         decks.pins(vdd, env.params, vinp, vinn, decks.clock_pulse(vdd, first_rise), pd, trim1, trim2),
         # Relax reltol to ngspice's default and use KLU: device loads dominate, and
-        # 400 clocks at 1e-4 with the sparse solver took about an hour. The 1 Gohm
-        # shunt keeps latch nodes that are briefly left floating at a clock edge
-        # from stopping the run with a timestep too small
-        ".options reltol=1e-3 klu rshunt=1e9",
+        # 400 clocks at 1e-4 with the sparse solver took about an hour. The
+        # 100 Mohm shunts let Newton converge at clock edges where latch nodes
+        # are briefly left with only gate connections; they add about 20 uA to
+        # the supply current and 0.04% to the input resistors' load
+        ".options reltol=1e-3 klu rshunt=1e8",
         ".save " + " ".join(saved) + " " + " ".join(f"i({source})" for source in SUPPLIES),
         f".tran {GRID:g} {stop:g} 0 {MAX_STEP:g}",
         ".control",

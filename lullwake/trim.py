@@ -14,18 +14,20 @@ FINE = "dec 100 1meg 20meg"
 
 # A bench servo holds each integrator's differential dc point with the loop
 # open. It feeds the virtual grounds through a 1 s low-pass, so it leaves the
-# common mode alone and is negligible above a few hertz.
+# common mode alone and is negligible above a few hertz. Its current is
+# limited to 20 uA, twice the largest DAC imbalance, so that Newton cannot
+# settle where it drives a saturated op-amp's inputs beyond the rails.
 DC_HOLD = """* differential dc servo (bench only)
 eservo1 servo1_in 0 xdut.v1p xdut.v1n 1
 rservo1 servo1_in servo1 1meg
 cservo1 servo1 0 1u
-gservo1p 0 xdut.xint1.xp servo1 0 1m
-gservo1n xdut.xint1.xn 0 servo1 0 1m
+bservo1p 0 xdut.xint1.xp i = 20u * tanh(v(servo1) / 20m)
+bservo1n xdut.xint1.xn 0 i = 20u * tanh(v(servo1) / 20m)
 eservo2 servo2_in 0 xdut.v2p xdut.v2n 1
 rservo2 servo2_in servo2 1meg
 cservo2 servo2 0 1u
-gservo2p 0 xdut.xint2.yp servo2 0 1m
-gservo2n xdut.xint2.yn 0 servo2 0 1m
+bservo2p 0 xdut.xint2.yp i = 20u * tanh(v(servo2) / 20m)
+bservo2n xdut.xint2.yn 0 i = 20u * tanh(v(servo2) / 20m)
 """
 
 # Start Newton at the intended state: every output code bit low, both
