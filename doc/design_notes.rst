@@ -92,6 +92,16 @@ iterations. The transient decks therefore use 100 Mohm. The shunts draw
 about 20 uA from the supplies, so the active current is read about 2% high,
 and they load each virtual ground with 0.04% of R1's conductance.
 
+Even with 100 Mohm the whole sign-off run's wake transients stopped at
+rising clock edges (0.57, 0.69 and 1.03 us at slow, fast and typical). On the
+slow case, trapezoidal integration, chgtol, abstol with vntol, itl4 and
+gmin stepping all stopped at or before 0.57 us; a maximum step of 0.5 ns and
+trtol = 1 both passed. The 2 ns maximum step let a long step end just short
+of a clock-edge breakpoint, and the step that followed could not converge.
+The transient decks now step at most 0.5 ns, ngspice's default for their
+0.5 ns output step, which cost 16% more iterations than 2 ns in the 150 ns
+comparison above.
+
 The trim search met spurious points again
 -----------------------------------------
 

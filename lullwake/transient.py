@@ -9,7 +9,7 @@ OUTPUTS = [f"d{bit}" for bit in range(7)]
 INTERNAL = ["v1p", "v1n", "v2p", "v2n"]
 SUPPLIES = ["vvdd", "vvrefp", "vvrefn"]
 GRID = 0.5e-9
-MAX_STEP = 2e-9
+MAX_STEP = 0.5e-9
 TIMEOUT = 6000
 SAMPLE_OFFSET = 0.95 * decks.CLOCK_PERIOD
 

@@ -1,0 +1,160 @@
+lullwake datasheet
+==================
+
+lullwake is a second-order continuous-time delta-sigma modulator for the
+low-IF receiver of a sub-GHz radio, in IHP SG13G2 with 1.2 V devices. Every
+figure below comes from ngspice on the schematic with estimated wire loads
+(no block is drawn yet). Each names the bench that made it; the corners are
+typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors
+wcs) and fast (ff, 1.26 V, 85 C, bcs).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+   * - supply
+     - 1.14 to 1.26 V
+   * - temperature
+     - -40 to 85 C
+   * - clock
+     - 50 MHz
+   * - input
+     - 0.6 V common mode, 0.8 V differential peak full scale
+   * - references
+     - VREFP 0.9 V, VREFN 0.3 V
+   * - bias
+     - 10 uA into IBIAS
+
+Modulator
+---------
+
+MODULATOR_TABLE
+
+.. image:: tone_typical.png
+
+The output code of the typical tone run with its sine fit over clocks 100 to
+399, and V2, the quantizer input (tools/plots.py from the ``tone`` run at the
+typical corner of the sign-off run named above).
+
+.. image:: trim_search.png
+
+Unity-gain frequency of the first integrator against TRIM1 in the trim
+search at 27 C and 1.2 V, one curve for each corner's process (tools/plots.py
+from the same run).
+
+Blocks
+------
+
+Figures from ``signoff sim signoff/lullwake.toml BENCH --corner CORNER`` on
+the committed netlists, listed as typical / slow / fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - figure
+     - typical / slow / fast
+   * - ota1
+     - ota1_ol
+     - current
+     - 385.6 / 342.2 / 419.9 uA
+   * -
+     -
+     - GBW with the integrator load (\|A\| f at 10 MHz)
+     - 187.4 / 188.9 / 191.1 MHz
+   * -
+     -
+     - open-loop gain
+     - 63.7 / 66.2 / 61.5 dB
+   * -
+     -
+     - loop phase margin, bank at 1.65 pF
+     - 68.0 / 73.0 / 63.5 deg
+   * -
+     -
+     - CMFB phase margin
+     - 54.0 / 58.1 / 50.3 deg
+   * -
+     -
+     - input noise at 500 kHz, differential
+     - 10.1 / 8.7 / 11.2 nV/rtHz
+   * - ota2
+     - ota2_ol
+     - current
+     - 335.7 / 294.8 / 368.5 uA
+   * -
+     -
+     - GBW (\|A\| f at 10 MHz)
+     - 163.9 / 158.8 / 170.8 MHz
+   * -
+     -
+     - loop phase margin, bank at 1.61 pF
+     - 71.3 / 74.8 / 67.9 deg
+   * -
+     -
+     - error 10 ns after an Rz step
+     - 1.03 / 0.79 / 0.85 %
+   * - bias
+     - bias_op
+     - each output
+     - 10.00 / 8.85 / 10.98 uA
+   * - comparator
+     - comparator_tran
+     - decision, 2 mV overdrive
+     - 0.518 / 0.755 / 0.470 ns
+   * -
+     -
+     - current at 50 MHz
+     - 8.41 / 7.30 / 10.26 uA
+   * - quantizer
+     - quantizer_tran
+     - current at 50 MHz, ladder included
+     - 124.1 / 113.4 / 138.6 uA
+   * -
+     -
+     - clock pin to DAC gate line
+     - 0.534 / 0.729 / 0.406 ns
+   * - dac1
+     - dac_step
+     - current delay to 50%
+     - 1.268 / 1.400 / 1.143 ns
+   * -
+     -
+     - full-scale differential current
+     - 19.985 / 18.347 / 21.948 uA
+   * - dac2
+     - dac_step
+     - current delay to 50%
+     - 1.108 / 1.226 / 0.998 ns
+   * -
+     -
+     - full-scale differential current
+     - 21.702 / 19.927 / 23.828 uA
+   * - capbank1
+     - bank_ron
+     - capacitance at codes 0 and 15
+     - 0.800 and 1.644 / 0.879 and 1.806 / 0.721 and 1.482 pF
+   * - capbank1, capbank2
+     - bank_ron
+     - worst MSB switch Ron x C over 0.4 to 0.8 V
+     - 0.131 / 0.648 / 0.060 ns
+
+Known limits
+------------
+
+These are open and listed in ``signoff/pending``:
+
+- The quantizer's thresholds other than zero read outside the
+  ``quantizer_tran`` search window of +-9 mV at every corner. The cause is
+  not found yet.
+- The loop filter's sampled pulse response misses the design by up to 24%
+  (``coefficients`` at typical), because the second integrator's response
+  lags by about 4 ns.
+- DAC1's unit RC/6 is 1.57 ns at the slow corner, over the 1.5 ns budget.
+- The binary output DOUT[2:0], READY, the real-number model and the drawn
+  first integrator are not built yet.
