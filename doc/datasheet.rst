@@ -32,7 +32,52 @@ Operating conditions
 Modulator
 ---------
 
-MODULATOR_TABLE
+Figures from the whole sign-off run of ``.ci/run`` on a clean clone
+(``signoff run signoff/lullwake.toml``), schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - bench
+     - typical / slow / fast
+     - limit
+   * - tone amplitude, -6 dBFS 500 kHz, clocks 100 to 399
+     - tone
+     - -5.75 / stopped at 91 ns / -5.76 dBFS
+     - -6.5 to -5.5 dBFS
+   * - active current (VDD + VREFP + VREFN)
+     - tone
+     - 0.940 / - / 1.034 mA
+     - 1.7 mA at typical
+   * - peak V1, V2 between samples
+     - tone
+     - 0.315, 0.699 / - / 0.302, 0.708 V
+     - plan: 0.35, 0.44 V
+   * - trim codes chosen (TRIM1, TRIM2)
+     - tone
+     - 7, 8 / 3, 4 / 12, 13
+     - not 0 or 15
+   * - first integrator unity-gain error, worst of six points
+     - ugf
+     - 2.31 / 3.88 / 2.34 %
+     - 8%
+   * - wake, worst 64-clock mean error 3 to 4.5 us after PD
+     - wake
+     - 1.34 / 1.79 / 1.34 % FS
+     - 1% FS
+   * - static error in the wake run
+     - wake
+     - 0.96 / 1.17 / 0.96 % FS
+     - budget 0.35% FS
+   * - power-down current, clock stopped
+     - pd
+     - - / - / 0.724 uA
+     - 2 uA at fast
+   * - phase margins (op-amp 1, op-amp 2, CMFB), lowest over codes
+     - loops
+     - not measured / 73.6, 73.9, 53.8 / 66.4, 68.6, 49.0 deg
+     - 55, 45, 45 deg
 
 .. image:: tone_typical.png
 

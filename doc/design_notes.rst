@@ -65,7 +65,7 @@ and the sparse solver's factorization added as much again. The 1e-4 relative
 tolerance doubled the iterations.
 
 Fix: the transient decks use KLU, ngspice's default relative tolerance of
-1e-3 and a 2 ns maximum step. The same 150 ns copy then needed 2257
+1e-3 and a 2 ns maximum step (later set back to 0.5 ns, see below). The same 150 ns copy then needed 2257
 iterations instead of 5235, with 1.9 s of factorization instead of 12.6 s.
 The DAC units keep their 21 and 29 segments, because the segment count is
 what makes their distributed delay visible.
@@ -96,8 +96,9 @@ Even with 100 Mohm the whole sign-off run's wake transients stopped at
 rising clock edges (0.57, 0.69 and 1.03 us at slow, fast and typical). On the
 slow case, trapezoidal integration, chgtol, abstol with vntol, itl4 and
 gmin stepping all stopped at or before 0.57 us; a maximum step of 0.5 ns and
-trtol = 1 both passed. The 2 ns maximum step let a long step end just short
-of a clock-edge breakpoint, and the step that followed could not converge.
+trtol = 1 both ran past it to the end of the 0.7 us test. A likely cause is
+that the 2 ns maximum step lets a long step end just short of a clock-edge
+breakpoint, where the step that follows cannot converge.
 The transient decks now step at most 0.5 ns, ngspice's default for their
 0.5 ns output step, which cost 16% more iterations than 2 ns in the 150 ns
 comparison above.
@@ -116,3 +117,51 @@ longer closes the loop.
 Fix: the servo's current is limited to 20 uA by a tanh, twice the largest
 DAC imbalance. Code 3 at the fast corner then converged, and codes 2 and 4
 gave the same frequencies to five digits.
+
+Open: the slow-corner tone run stops at node vdd
+------------------------------------------------
+
+In the whole sign-off run with the 0.5 ns maximum step, the wake runs finished
+at every corner, but the tone run at the slow corner stopped at 91 ns, 1.3 ns
+after a rising clock edge, with a timestep too small at node vdd. Every stop
+met so far names node vdd and falls at or just after a rising clock edge,
+when seven comparators start to evaluate and the clock buffer switches on the
+gated supply. The cause is not found. The settings tried so far change where
+the run stops rather than removing the stop, so the next step is to find the
+device whose evaluation fails at that instant (a run that saves every branch
+current around 91 ns at the slow corner) instead of tuning the simulator.
+
+Benches failed runs that had finished
+-------------------------------------
+
+In the whole sign-off run the typical tone run, the typical loops run at
+code 11 and the planted fault's power-down run all ended as failed
+simulations, although ngspice had exited normally and written every result.
+The typical tone table, read afterwards, gives -5.75 dBFS.
+
+Cause: the measurement code counted any line with "singular matrix" as a
+failure. ngspice prints that warning while gmin stepping recovers from a
+singular step.
+
+Fix: the warning is no longer counted. A run that does not recover still
+ends in an error, a timestep too small or a missing result, and each of
+those still fails the bench.
+
+Open: the quantizer's effective gain is about 0.4
+------------------------------------------------
+
+Reading the typical tone run's V2 at each rising clock edge against the
+decision that followed gives each comparator's threshold inside the running
+loop: about -188 and +184 mV for the +-75 mV comparators, -385 and +391 mV
+for +-150 mV, and beyond +-437 mV for +-225 mV. The zero threshold is right
+within 6 mV. The block bench ``quantizer_tran`` saw the same outward shift.
+With the quantizer's gain near 0.4 the loop drives V2 to 0.70 V between
+samples instead of 0.44 V.
+
+Suspected cause, not yet shown: when the comparators evaluate, their tails
+fall and kick charge into the gates. The reference taps sit on 2 pF each and
+barely move, but V2 is an op-amp output, so its common mode dips during the
+decision and the signal pair loses transconductance against the reference
+pair. The next step is a run that saves V2's common mode and the taps
+through one evaluation, then either a preamplifier or switched isolation in
+front of the signal pair, or a matched impedance on the reference side.

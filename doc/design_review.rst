@@ -27,8 +27,10 @@ made them; ``signoff sim`` ran each bench.
        bank re-centred to 0.64 to 1.32 of design; the search fails on code 0
        or 15.
      - ``ota1_ol``: GBW 187.4, 188.9 and 191.1 MHz at typical, slow and fast.
-       Trim search at typical (inside ``tone``): TRIM1 code 7 (3.206 MHz
-       against 3.183 MHz), TRIM2 code 7 or 8, both well inside the bank. R1_SLOW_FAST
+       Trim search of the whole sign-off run: TRIM1 code 7, 3 and 12 at
+       typical, slow and fast (TRIM2 8, 4 and 13), never an end of the bank.
+       ``ugf`` over the row's 18 points: worst error 3.88% (slow, -40 C,
+       1.26 V) against 8%.
    * - R2
      - The 64-clock mean moves in steps of 0.446% FS and a second-order loop
        adds two steps of ripple, so the static error must stay under
@@ -36,7 +38,10 @@ made them; ``signoff sim`` ran each bench.
      - high
      - Static error budgeted at 0.35% FS; R1 and the DAC1 units share one
        rppd segment (0.5 um by 19.415 um, 10 kohm).
-     - ``wake`` prints the static error beside the row's figure. R2_RESULT
+     - ``wake`` prints the static error beside the row's figure: 0.96, 1.17
+       and 0.96% FS at typical, slow and fast, about three times the budget,
+       and the row's figure is 1.34, 1.79 and 1.34% FS against 1%. The row
+       is listed in ``signoff/pending``; the cause is not yet analysed.
    * - R3
      - Long-channel devices leak far more than minimum-length ones, and at
        85 C about 20 times the room-temperature figure, so grounded-gate
@@ -82,7 +87,12 @@ made them; ``signoff sim`` ran each bench.
      - At -6 dBFS the integrator outputs exceed the first plan's swings.
      - medium
      - Rescaled to w1 = 0.4 and w2 = 2.5; V2's range stated between samples.
-     - ``tone`` prints the peak V1 and V2 over clocks 100 to 399. R7_RESULT
+     - ``tone`` prints the peak V1 and V2 over clocks 100 to 399: V1 0.315
+       and 0.302 V, V2 0.699 and 0.708 V differential at typical and fast
+       (the slow run stopped early). V1 is within its range but V2 is 60%
+       over the plan's 0.44 V; in the same run the comparators' effective
+       thresholds are about 2.5 times design, so the loop drives V2 harder.
+       Listed in ``signoff/pending``.
    * - R8
      - DAC2 stated relative to a misread full scale gives it half its
        strength.

@@ -10,7 +10,9 @@ import numpy as np
 
 from .signals import MeasurementError
 
-FAILURE = re.compile(r"(?i)\berror\b|timestep too small|simulation interrupted|singular matrix")
+# A singular-matrix warning during gmin stepping is not listed: the solver
+# recovers from it, and a run that does not recover still ends in an error
+FAILURE = re.compile(r"(?i)\berror\b|timestep too small|simulation interrupted")
 
 
 class Environment:
