@@ -81,10 +81,6 @@ def worst_deviation(values, target):
     return float(deviation[index]), index
 
 
-def sample_times(first_edge, period, count, offset):
-    return first_edge + period * np.arange(count) + offset
-
-
 def sample(time, values, instants):
     """Linear interpolation of a waveform at given instants, all inside the record."""
     time = finite_array(time, "sample time", minimum=2)
