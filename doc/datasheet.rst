@@ -76,7 +76,7 @@ Figures from the whole sign-off run of ``.ci/run`` on a clean clone
      - 2 uA at fast
    * - phase margins (op-amp 1, op-amp 2, CMFB), lowest over codes
      - loops
-     - not measured / 73.6, 73.9, 53.8 / 66.4, 68.6, 49.0 deg
+     - not measured (code 15 stalls) / 73.6, 73.9, 53.8 / 66.4, 68.6, 49.0 deg
      - 55, 45, 45 deg
 
 .. image:: tone_typical.png

@@ -31,7 +31,7 @@ Figures from the whole sign-off run that `.ci/run` made on a clean clone (`signo
 | SNDR in 750 kHz and 1.3 MHz, model agreement | 60 dB, 52 dB, 0.3 dB | | | | model not built |
 | logic bench, reset, slack, routing | | | | | logic not built |
 
-The loops bench stopped at code 11 at the typical corner, where it counts a singular-matrix warning during gmin stepping as a failed simulation. The planted fault ties the ladder's string switch on (`tests/faults/ladder_switch_tied_on.patch`); in a patched copy the power-down bench at fast reads 87.6 uA against 2 uA. In the sign-off run above the patched run was counted as a crash by the same over-strict log check, which is now corrected.
+At the typical corner the loops bench stopped at code 11 in this run, because the log check then counted a singular-matrix warning during gmin stepping as a failed simulation; rerun with the corrected check (`signoff sim signoff/lullwake.toml loops --corner typical`), it reaches code 15, whose operating point stalls past the bench's 300 s session limit. The typical tone run was failed by the same check after it had finished; its table reads the -5.75 dBFS and 0.940 mA given here. The planted fault ties the ladder's string switch on (`tests/faults/ladder_switch_tied_on.patch`); in a patched copy the power-down bench at fast reads 87.6 uA against 2 uA. In the sign-off run above the patched run was counted as a crash by the same over-strict log check, which is now corrected.
 
 ## Pins
 
