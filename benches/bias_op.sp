@@ -15,29 +15,34 @@ rpdh pdhsrc pdh 1k
 ib1 0 ibias1 {ibias}
 rib1 ibias1 0 10meg
 cib1 ibias1 0 1p
-xb1 ibias1 o1 o2 pdl vdd1 vss bias
+xb1 ibias1 o1 o2 o3 pdl vdd1 vss bias
 vm1 o1 l1 0
 vm2 o2 l2 0
+vm3 o3 l3 0
 xl1 l1 l1 vss vss sg13_lv_nmos w=4u l=1u ng=1
 xl2 l2 l2 vss vss sg13_lv_nmos w=4u l=1u ng=1
+xl5 l3 l3 vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * block in power-down
 ib2 0 ibias2 {ibias}
 rib2 ibias2 0 10meg
 cib2 ibias2 0 1p
-xb2 ibias2 p1 p2 pdh vdd2 vss bias
+xb2 ibias2 p1 p2 p3 pdh vdd2 vss bias
 xl3 p1 p1 vss vss sg13_lv_nmos w=4u l=1u ng=1
 xl4 p2 p2 vss vss sg13_lv_nmos w=4u l=1u ng=1
+xl6 p3 p3 vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 .control
 * active currents
 op
 let i1 = i(vm1)*1e6
 let i2 = i(vm2)*1e6
+let i3 = i(vm3)*1e6
 let idd = -i(vs1)*1e6
 let vib = v(ibias1)
 echo "ib1_ua = $&i1"
 echo "ib2_ua = $&i2"
+echo "ib3_ua = $&i3"
 echo "idd_ua = $&idd"
 echo "ibias pin at $&vib V"
 

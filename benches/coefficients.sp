@@ -68,17 +68,18 @@ vgpn6 gpn6 0 0
 vgnn6 gnn6 0 0
 
 * loop filter with its bias and the quantizer's front end as load
-xbias ibias ib1 ib2 pd vdd 0 bias
+xbias ibias ib1 ib2 ib3 pd vdd 0 bias
 xint1 vinp vinn v1p v1n vrefp vrefn vcm gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 trim1_0 trim1_1 trim1_2 trim1_3 ib1 pd vdd 0 integrator1
 xint2 v1p v1n v2p v2n vrefp vrefn vcm gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 trim2_0 trim2_1 trim2_2 trim2_3 ib2 pd vdd 0 integrator2
 xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd 0 ladder
-xcmp0 v2p v2n tap5 tap11 0 q0 pd vdd 0 comparator
-xcmp1 v2p v2n tap6 tap10 0 q1 pd vdd 0 comparator
-xcmp2 v2p v2n tap7 tap9 0 q2 pd vdd 0 comparator
-xcmp3 v2p v2n vcm vcm 0 q3 pd vdd 0 comparator
-xcmp4 v2p v2n tap9 tap7 0 q4 pd vdd 0 comparator
-xcmp5 v2p v2n tap10 tap6 0 q5 pd vdd 0 comparator
-xcmp6 v2p v2n tap11 tap5 0 q6 pd vdd 0 comparator
+xmbias ib3 ib3 0 0 sg13_lv_nmos w=4u l=1u ng=1
+xcmp0 v2p v2n tap5 tap11 0 ib3 q0 pd vdd 0 comparator
+xcmp1 v2p v2n tap6 tap10 0 ib3 q1 pd vdd 0 comparator
+xcmp2 v2p v2n tap7 tap9 0 ib3 q2 pd vdd 0 comparator
+xcmp3 v2p v2n vcm vcm 0 ib3 q3 pd vdd 0 comparator
+xcmp4 v2p v2n tap9 tap7 0 ib3 q4 pd vdd 0 comparator
+xcmp5 v2p v2n tap10 tap6 0 ib3 q5 pd vdd 0 comparator
+xcmp6 v2p v2n tap11 tap5 0 ib3 q6 pd vdd 0 comparator
 .include $ROOT/circuits/integrator1.sp
 .include $ROOT/circuits/integrator2.sp
 

@@ -32,7 +32,11 @@ vpd pdsrc 0 pwl(0 0 236n 0 236.1n {vdd})
 rpd pdsrc pd 1k
 
 * device and flip-flop load
-xdut inp inn refp refn clk q pd vdd 0 comparator
+xdut inp inn refp refn clk ibn q pd vdd 0 comparator
+
+* preamplifier bias reference
+ibn vdd ibn {ibias}
+xmbias ibn ibn 0 0 sg13_lv_nmos w=4u l=1u ng=1
 xcq q 0 cparasitic c=5f
 
 .save v(clk) v(q) v(vdd) i(vsup)

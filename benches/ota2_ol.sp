@@ -36,19 +36,22 @@ rsb1 sb1 vddb1 0.5
 ib1 0 ibias1 {ibias}
 rib1 ibias1 0 10meg
 cib1 ibias1 0 1p
-xb1 ibias1 ibn_lo ibn_hi pdx vddb1 vss bias
+xb1 ibias1 ibn_lo ibn_hi ibn_hi_q pdx vddb1 vss bias
+xb1q ibn_hi_q ibn_hi_q vss vss sg13_lv_nmos w=4u l=1u ng=1
 vsb2 sb2 0 {vdd}
 rsb2 sb2 vddb2 0.5
 ib2 0 ibias2 {ibias}
 rib2 ibias2 0 10meg
 cib2 ibias2 0 1p
-xb2 ibias2 ibn_ol ibn_spare pdx vddb2 vss bias
+xb2 ibias2 ibn_ol ibn_spare ibn_spare_q pdx vddb2 vss bias
+xb2q ibn_spare_q ibn_spare_q vss vss sg13_lv_nmos w=4u l=1u ng=1
 vsb3 sb3 0 {vdd}
 rsb3 sb3 vddb3 0.5
 ib3 0 ibias3 {ibias}
 rib3 ibias3 0 10meg
 cib3 ibias3 0 1p
-xb3 ibias3 ibn_pd ibn_pd2 pdh vddb3 vss bias
+xb3 ibias3 ibn_pd ibn_pd2 ibn_pd2_q pdh vddb3 vss bias
+xb3q ibn_pd2_q ibn_pd2_q vss vss sg13_lv_nmos w=4u l=1u ng=1
 xnspare2 ibn_pd2 ibn_pd2 vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * loop at the smallest bank value
@@ -114,7 +117,8 @@ rsb4 sb4 vddb4 0.5
 ib4 0 ibias4 {ibias}
 rib4 ibias4 0 10meg
 cib4 ibias4 0 1p
-xb4 ibias4 ibn_st ibn_st2 pdx vddb4 vss bias
+xb4 ibias4 ibn_st ibn_st2 ibn_st2_q pdx vddb4 vss bias
+xb4q ibn_st2_q ibn_st2_q vss vss sg13_lv_nmos w=4u l=1u ng=1
 xnspare4 ibn_st2 ibn_st2 vss vss sg13_lv_nmos w=4u l=1u ng=1
 xa6 fbp6 fbn6 outp6 outn6 vcmx ibn_st pdx vdd6 vss ota2
 

@@ -72,10 +72,13 @@ vpd pdsrc 0 pwl(0 0 1710n 0 1710.1n {vdd})
 rpd pdsrc pd 1k
 
 * device under test
-xdut inp inn vrefp vrefn vcm clk pd d0 d1 d2 d3 d4 d5 d6
+xdut inp inn vrefp vrefn vcm clk ibq pd d0 d1 d2 d3 d4 d5 d6
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6
 + gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 vdd 0 quantizer
 .include $ROOT/circuits/quantizer.sp
+
+* preamplifier bias
+ibq vdd ibq {ibias}
 
 * DAC switch gates, one DAC1 and one DAC2 unit a line, and 30 fF of wiring
 vswp swp 0 {vrefp}

@@ -1,5 +1,5 @@
 * bias current mirrors
-.subckt bias ibias ib1 ib2 pd vdd vss
+.subckt bias ibias ib1 ib2 ib3 pd vdd vss
 
 * power-down control
 xpdi_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -25,4 +25,6 @@ xmp1 hd1 pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xsw1 ib1 pd hd1 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 xmp2 hd2 pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xsw2 ib2 pd hd2 vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xmp3 hd3 pgate vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; quantizer preamplifier reference
+xsw3 ib3 pd hd3 vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends bias

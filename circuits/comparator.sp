@@ -1,5 +1,5 @@
 * comparator StrongARM with reference pair
-.subckt comparator inp inn refp refn clk q pd vdd vss
+.subckt comparator inp inn refp refn clk ibn q pd vdd vss
 
 * power-down inverter
 xm1 pdn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1

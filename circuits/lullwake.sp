@@ -5,7 +5,7 @@
 + d0 d1 d2 d3 d4 d5 d6
 
 * bias
-xbias ibias ib1 ib2 pd vdd vss bias
+xbias ibias ib1 ib2 ib3 pd vdd vss bias
 
 * loop filter
 xint1 vinp vinn v1p v1n vrefp vrefn vcm
@@ -16,7 +16,7 @@ xint2 v1p v1n v2p v2n vrefp vrefn vcm
 + trim2_0 trim2_1 trim2_2 trim2_3 ib2 pd vdd vss integrator2
 
 * quantizer, flip-flops and DAC drivers
-xquant v2p v2n vrefp vrefn vcm clk pd d0 d1 d2 d3 d4 d5 d6
+xquant v2p v2n vrefp vrefn vcm clk ib3 pd d0 d1 d2 d3 d4 d5 d6
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6
 + vdd vss quantizer
 

@@ -110,7 +110,25 @@ xm24 dout nb vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
 xm25 dout pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends quantizer_driver
 
-.subckt quantizer inp inn vrefp vrefn vcm clk pd d0 d1 d2 d3 d4 d5 d6
+.subckt quantizer_front inp inn vrefp vrefn vcm ckc ibq pd q0 q1 q2 q3 q4 q5 q6 vdd vss
+
+* reference ladder, tap 8 is vcm
+xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd vss ladder
+
+* preamplifier bias reference
+xmbias ibq ibq vss vss sg13_lv_nmos w=4u l=1u ng=1
+
+* comparators, threshold (k-3) x 75 mV
+xcomparator0 inp inn tap5 tap11 ckc ibq q0 pd vdd vss comparator
+xcomparator1 inp inn tap6 tap10 ckc ibq q1 pd vdd vss comparator
+xcomparator2 inp inn tap7 tap9 ckc ibq q2 pd vdd vss comparator
+xcomparator3 inp inn vcm vcm ckc ibq q3 pd vdd vss comparator
+xcomparator4 inp inn tap9 tap7 ckc ibq q4 pd vdd vss comparator
+xcomparator5 inp inn tap10 tap6 ckc ibq q5 pd vdd vss comparator
+xcomparator6 inp inn tap11 tap5 ckc ibq q6 pd vdd vss comparator
+.ends quantizer_front
+
+.subckt quantizer inp inn vrefp vrefn vcm clk ibq pd d0 d1 d2 d3 d4 d5 d6
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6 gpn0 gpn1 gpn2 gpn3 gpn4
 + gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 vdd vss
 
@@ -118,17 +136,8 @@ xm25 dout pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xpower pd pdn rst rstn vddg vdd vss quantizer_power
 xclock clk ckp ckn ckc pd vddg vss quantizer_clock
 
-* reference ladder, tap 8 is vcm
-xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd vss ladder
-
-* comparators, threshold (k-3) x 75 mV
-xcomparator0 inp inn tap5 tap11 ckc q0 pd vdd vss comparator
-xcomparator1 inp inn tap6 tap10 ckc q1 pd vdd vss comparator
-xcomparator2 inp inn tap7 tap9 ckc q2 pd vdd vss comparator
-xcomparator3 inp inn vcm vcm ckc q3 pd vdd vss comparator
-xcomparator4 inp inn tap9 tap7 ckc q4 pd vdd vss comparator
-xcomparator5 inp inn tap10 tap6 ckc q5 pd vdd vss comparator
-xcomparator6 inp inn tap11 tap5 ckc q6 pd vdd vss comparator
+* ladder and comparators
+xfront inp inn vrefp vrefn vcm ckc ibq pd q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer_front
 
 * flip-flops
 xdff0 q0 ff0 ffn0 ckp ckn rst rstn vddg vss quantizer_dff
