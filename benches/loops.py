@@ -2,7 +2,6 @@
 
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,8 @@ AMPLIFIERS = {"integrator1": "ota1", "integrator2": "ota2"}
 SENSE = "cms"
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 COPY = "_loop"
-SESSION_LIMIT = 300
+KINDS = ("voltage", "current")
+SESSION_LIMIT = 3600
 
 
 def logical_lines(text):
@@ -152,15 +152,14 @@ def loops(instances):
     """Per op-amp, its differential loop and its CMFB loop, by hierarchical name."""
     groups = []
     for number, (instance, amplifier, (inp, inn)) in enumerate(instances, start=1):
-        path = f"xdut.{instance}"
-        sense = f"{path}.{amplifier}"
+        sense = f"{instance}.{amplifier}"
         groups.append([
             Loop(f"diff{number}",
-                 [f"v.{path}.vloopp", f"v.{path}.vloopn"],
-                 [f"i.{path}.iloopp", f"i.{path}.iloopn"],
-                 f"v({path}.{inp}) - v({path}.{inn})",
-                 f"v({path}.{inp}_amp) - v({path}.{inn}_amp)",
-                 f"0.5 * (i(v.{path}.vloopp) - i(v.{path}.vloopn))"),
+                 [f"v.{instance}.vloopp", f"v.{instance}.vloopn"],
+                 [f"i.{instance}.iloopp", f"i.{instance}.iloopn"],
+                 f"v({instance}.{inp}) - v({instance}.{inn})",
+                 f"v({instance}.{inp}_amp) - v({instance}.{inn}_amp)",
+                 f"0.5 * (i(v.{instance}.vloopp) - i(v.{instance}.vloopn))"),
             Loop(f"cm{number}",
                  [f"v.{sense}.vsense"],
                  [f"i.{sense}.isense"],
@@ -172,74 +171,60 @@ def loops(instances):
 
 
 def netlist_copies(env):
-    """Copies of the op-amps, integrators and top with every loop opened."""
+    """Copies of the op-amps and integrators with every loop opened."""
     text = []
-    opened = {}
-    for integrator, amplifier in AMPLIFIERS.items():
+    instances = []
+    for (integrator, amplifier), deck_instance in zip(AMPLIFIERS.items(), ("xint1", "xint2")):
         text += renamed(break_sense(definition(amplifier, env)), amplifier + COPY)
         lines, instance, nets = break_inputs(definition(integrator, env), amplifier)
         text += renamed(lines, integrator + COPY)
-        opened[integrator] = (instance, nets)
-    top = definition("lullwake", env)
-    body, found = retarget(top[1:-1], {name: name + COPY for name in AMPLIFIERS})
-    text += renamed([top[0]] + body + [top[-1]], "lullwake" + COPY)
-    instances = [(found[name], *opened[name]) for name in AMPLIFIERS]
+        instances.append((deck_instance, instance, nets))
     return "\n".join(text), loops(instances)
 
 
-def loop_deck(env, copies, groups, kind, code):
-    """One session at one code with one injection kind.
-
-    The differential and CMFB loops of an op-amp are excited in the same run.
-    They couple only through the small asymmetry of the DAC switch states, and
-    sharing the run halves the operating points, which dominate the run time.
-    Every code gets a fresh session and every vector is saved, because
-    sessions that altered the trim code, or that had a .save list, stalled for
-    more than 5 minutes at code 1.
-    """
-    params = env.params
-    vcm = f"dc {params['vcm']:g}"
-    pins = decks.pins(env.vdd, params, vcm, vcm, "dc 0", "dc 0", code, code)
-    pins, count = re.subn(r"(?m)^(xdut .*) lullwake$", r"\1 lullwake" + COPY, pins)
-    if count != 1:
-        raise MeasurementError("bench pins: no modulator instance to replace")
-
-    # Start from code 0000000 with both integrators at the common mode
-    starts = [f"v(d{bit})=0" for bit in range(7)]
-    starts += [f"v({node})=0" for node in ("servo1_in", "servo1", "servo2_in", "servo2")]
-    starts += [f"v(xdut.{node})={params['vcm']:g}" for node in
-               ("v1p", "v1n", "v2p", "v2n", "xint1.xp", "xint1.xn", "xint2.yp", "xint2.yn")]
-    lines = [
-        f"* loop gain, {kind} injection, code {code}",
+def loop_netlist(env, copies):
+    """The loop filter with every loop opened and the servo, without analyses."""
+    vcm = f"dc {env.params['vcm']:g}"
+    return "\n".join([
+        "* loop gain of both op-amps in their integrators",
         env.header.read_text(),
         f".include {env.netlist}",
         decks.parents(env.root),
         copies,
-        pins,
+        decks.loop_filter(env.root, env.vdd, env.params, vcm, vcm, trim.START_CODE, trim.START_CODE,
+                          integrator1="integrator1" + COPY, integrator2="integrator2" + COPY),
         trim.DC_HOLD,
-        ".nodeset " + " ".join(starts),
-        # Stopped latches leave floating nodes; 1 Gohm is 0.004% of R1
-        ".options rshunt=1e9",
-        ".control",
-        "set noaskquit",
-    ]
-    for group in groups:
-        sources = [source for loop in group for source in (loop.voltage if kind == "voltage" else loop.current)]
-        lines += [f"alter @{source}[acmag]=1" for source in sources]
-        lines.append(f"ac {SWEEP}")
-        for loop in group:
-            if kind == "voltage":
-                lines.append(f"let gain = {loop.tv}")
-            else:
-                lines += [f"let inner = {loop.into_amplifier}", "let gain = (1 - inner) / inner"]
-            lines += [
-                "let re = real(gain)",
-                "let im = imag(gain)",
-                f"wrdata {table_name(loop.label, kind, code)} re im",
-            ]
-        lines.append("destroy all")
-        lines += [f"alter @{source}[acmag]=0" for source in sources]
-    lines += [".endc", ".end", ""]
+    ])
+
+
+def loop_control(vdd, groups, codes=CODES):
+    """Every code, both injection kinds and both op-amps in one session.
+
+    The differential and CMFB loops of an op-amp are excited in the same run.
+    They couple only through the small asymmetry of the DAC switch states, and
+    sharing the run halves the operating points.
+    """
+    lines = [".control", "set noaskquit"]
+    for code in codes:
+        lines += trim.code_changes(vdd, code, code)
+        for group in groups:
+            for kind in KINDS:
+                sources = [source for loop in group for source in (loop.voltage if kind == "voltage" else loop.current)]
+                lines += [f"alter @{source}[acmag]=1" for source in sources]
+                lines.append(f"ac {SWEEP}")
+                for loop in group:
+                    if kind == "voltage":
+                        lines.append(f"let gain = {loop.tv}")
+                    else:
+                        lines += [f"let inner = {loop.into_amplifier}", "let gain = (1 - inner) / inner"]
+                    lines += [
+                        "let re = real(gain)",
+                        "let im = imag(gain)",
+                        f"wrdata {table_name(loop.label, kind, code)} re im",
+                    ]
+                lines.append("destroy all")
+                lines += [f"alter @{source}[acmag]=0" for source in sources]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -302,21 +287,11 @@ def lowest(margins):
 def main():
     env = spice.Environment()
     copies, groups = netlist_copies(env)
-    spice.progress(f"{env.corner}: Tian double injection, CMFB loops opened at the {SENSE} gates, "
-                   "differential and CMFB injections of one op-amp share each run")
+    spice.progress(f"{env.corner}: Tian double injection on the two integrators alone, CMFB loops opened at the "
+                   f"{SENSE} gates, differential and CMFB injections of one op-amp share each run")
 
-    # Run every code and injection, one session at a time
-    jobs = [(kind, code) for code in CODES for kind in ("voltage", "current")]
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        runs = [pool.submit(spice.run, loop_deck(env, copies, groups, kind, code), env.folder,
-                            f"loops_{kind}_{code:02d}", SESSION_LIMIT) for kind, code in jobs]
-        for run in runs:
-            try:
-                run.result()
-            except MeasurementError:
-                for other in runs:
-                    other.cancel()
-                raise
+    # Run every code and injection in one session
+    trim.solve(env, loop_netlist(env, copies), loop_control(env.vdd, groups), "loops", SESSION_LIMIT)
 
     # Combine the two injections per loop and code
     margins = {}

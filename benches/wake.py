@@ -2,8 +2,6 @@
 
 import sys
 
-import numpy as np
-
 from lullwake import decks, signals, spice, transient, trim
 from lullwake.signals import MeasurementError
 
@@ -28,17 +26,14 @@ def main():
                              FIRST_RISE, CLOCKS, trim1, trim2, window)
 
     # Judge every 64-clock mean that ends between 3.0 and 4.5 us after release
-    means = signals.moving_mean(run.codes, MEAN_LENGTH)
-    ends = run.instants[MEAN_LENGTH - 1:] - RELEASE
-    judged = (ends >= WINDOW[0]) & (ends <= WINDOW[1])
-    if judged.sum() < 10:
+    means, ends = signals.judged_means(run.codes, run.instants - RELEASE, WINDOW[0], WINDOW[1], MEAN_LENGTH)
+    if means.size < 10:
         raise MeasurementError("wake: too few 64-clock means in the judged window")
-    error, index = signals.worst_deviation(means[judged], INPUT_FS)
+    error, index = signals.worst_deviation(means, INPUT_FS)
+    spice.progress(f"worst mean {means[index]:.4f} FS at {ends[index] * 1e6:.3f} us, {means.size} means judged")
 
-    # Take the static error over all clocks after the settling budget
-    settled = (run.instants - RELEASE) >= SETTLED
-    static = abs(float(np.mean(run.codes[settled])) - INPUT_FS)
-    spice.progress(f"worst mean {means[judged][index]:.4f} FS at {ends[judged][index] * 1e6:.3f} us")
+    # Take the signed static error over all clocks after the settling budget
+    static = signals.static_error(run.codes, run.instants - RELEASE, SETTLED, INPUT_FS)
 
     print(f"error_pct_fs = {error * 100:.4f}")
     print(f"static_error_pct_fs = {static * 100:.4f}")

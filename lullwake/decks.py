@@ -67,3 +67,88 @@ def clock_pulse(vdd, first_rise):
 def pd_pulse(vdd, release):
     """PD high from the start, falling at the release time."""
     return f"pwl(0 {vdd:g} {release:g} {vdd:g} {release + 100e-12:g} 0)"
+
+
+# Static DAC code of the loop-filter benches: the smallest imbalance, one unit
+STATIC_COUNT = 4
+GATES = ("gpp", "gnp", "gpn", "gnn")
+
+
+def gate_lines(vdd, count=STATIC_COUNT):
+    """Bench sources holding the 28 DAC gate lines at a thermometer count, each through 1 kohm."""
+    if not 0 <= count <= 7:
+        raise ValueError(f"thermometer count {count} outside 0 to 7")
+    lines = []
+    for unit in range(7):
+        # A unit that is on puts its p side on VREFP and its n side on VREFN
+        on = unit < count
+        levels = {"gpp": not on, "gnp": not on, "gpn": on, "gnn": on}
+        for gate in GATES:
+            lines.append(f"v{gate}{unit} {gate}{unit}_src 0 {levels[gate] * vdd:g}")
+            lines.append(f"r{gate}{unit} {gate}{unit}_src {gate}{unit} 1k")
+    return "\n".join(lines)
+
+
+def gate_nets():
+    return " ".join(f"{gate}{unit}" for gate in GATES for unit in range(7))
+
+
+def top_wiring(root, nets):
+    """The top's estimated wire loads on the given nets, at deck level."""
+    path = Path(root) / "circuits" / "lullwake.sp"
+    if not path.is_file():
+        raise FileNotFoundError(f"missing circuit {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        if len(words) >= 4 and words[0].lower().startswith("x") and words[3].lower() == "cparasitic":
+            if words[1] in nets:
+                lines.append(" ".join([words[0], words[1], "0" if words[2] == "vss" else words[2]] + words[3:]))
+    return "\n".join(lines)
+
+
+def loop_filter(root, vdd, params, vinp, vinn, trim1, trim2, integrator1="integrator1", integrator2="integrator2"):
+    """The two integrators alone, biased by the bias block, with their real loads.
+
+    Integrator 1 drives integrator 2, and integrator 2 drives the quantizer's
+    input side with its comparator clock held low.
+    """
+    lines = [
+        "* supplies and references",
+        f"vvdd vdd_src 0 {vdd:g}",
+        "rvdd vdd_src vdd 0.5",
+        f"vvrefp vrefp_src 0 {params['vrefp']:g}",
+        "rvrefp vrefp_src vrefp 2",
+        f"vvrefn vrefn_src 0 {params['vrefn']:g}",
+        "rvrefn vrefn_src vrefn 2",
+        f"iibias 0 ibias {params['ibias']:g}",
+        "ribias ibias 0 10meg",
+        "cibias ibias 0 1p",
+        "* signal, comparator clock and control",
+        f"vvinp vinp_src 0 {vinp}",
+        "rvinp vinp_src vinp 50",
+        f"vvinn vinn_src 0 {vinn}",
+        "rvinn vinn_src vinn 50",
+        "vckc ckc_src 0 0",
+        "rckc ckc_src ckc 50",
+        "vpd pd_src 0 0",
+        "rpd pd_src pd 1k",
+    ]
+    for bank, code in (("trim1", trim1), ("trim2", trim2)):
+        for bit, value in enumerate(bits(code)):
+            lines.append(f"v{bank}_{bit} {bank}_{bit}_src 0 {value * vdd:g}")
+            lines.append(f"r{bank}_{bit} {bank}_{bit}_src {bank}_{bit} 1k")
+    lines += [
+        "* DAC gate lines at a static code",
+        gate_lines(vdd),
+        "* bias, integrators and the quantizer's input side",
+        "xbias ibias ib1 ib2 ib3 pd vdd 0 bias",
+        f"xint1 vinp vinn v1p v1n vrefp vrefn vcm {gate_nets()} "
+        + " ".join(f"trim1_{bit}" for bit in range(4)) + f" ib1 pd vdd 0 {integrator1}",
+        f"xint2 v1p v1n v2p v2n vrefp vrefn vcm {gate_nets()} "
+        + " ".join(f"trim2_{bit}" for bit in range(4)) + f" ib2 pd vdd 0 {integrator2}",
+        "xfront v2p v2n vrefp vrefn vcm ckc ib3 pd " + " ".join(f"q{bit}" for bit in range(7)) + " vdd 0 quantizer_front",
+        "* top-level wiring",
+        top_wiring(root, ("v1p", "v1n", "v2p", "v2n", "vcm")),
+    ]
+    return "\n".join(lines)

@@ -93,3 +93,29 @@ def sample(time, values, instants):
     if instants.min() < time[0] or instants.max() > time[-1]:
         raise MeasurementError("sample: an instant lies outside the record")
     return np.interp(instants, time, values)
+
+
+def judged_means(values, instants, start, stop, length=64):
+    """Moving means whose last sample falls between two instants, with their end instants."""
+    record = finite_array(values, "judged means", minimum=length)
+    instants = finite_array(instants, "judged means instants", minimum=length)
+    if instants.size != record.size:
+        raise MeasurementError("judged means: values and instants differ in length")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasurementError("judged means: instants are not rising")
+    means = moving_mean(record, length)
+    ends = instants[length - 1:]
+    judged = (ends >= start) & (ends <= stop)
+    return means[judged], ends[judged]
+
+
+def static_error(values, instants, start, target):
+    """Signed mean of a record from an instant on, less its target."""
+    record = finite_array(values, "static error")
+    instants = finite_array(instants, "static error instants")
+    if instants.size != record.size:
+        raise MeasurementError("static error: values and instants differ in length")
+    settled = instants >= start
+    if not settled.any():
+        raise MeasurementError("static error: no sample after the settling time")
+    return float(np.mean(record[settled])) - target

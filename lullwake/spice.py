@@ -12,6 +12,7 @@ from .signals import MeasurementError
 
 # A singular-matrix warning during gmin stepping is not listed: the solver
 # recovers from it, and a run that does not recover still ends in an error
+IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$")
 FAILURE = re.compile(r"(?i)\berror\b|timestep too small|simulation interrupted")
 
 
@@ -50,6 +51,11 @@ def circuit(name, root):
     return path.read_text()
 
 
+def failures(text):
+    """Log lines that void a run."""
+    return [line for line in text.splitlines() if FAILURE.search(line)]
+
+
 def run(deck_text, folder, name, timeout=3600):
     """Runs one deck in batch mode and returns its log; any failure raises."""
     folder = Path(folder)
@@ -63,10 +69,45 @@ def run(deck_text, folder, name, timeout=3600):
     except subprocess.TimeoutExpired:
         raise MeasurementError(f"{deck}: ngspice took more than {timeout} s") from None
     log.write_text(result.stdout + result.stderr)
-    bad = [line for line in (result.stdout + result.stderr).splitlines() if FAILURE.search(line)]
+    bad = failures(result.stdout + result.stderr)
     if result.returncode != 0 or bad:
         raise MeasurementError(f"{deck}: ngspice failed (exit {result.returncode}): {'; '.join(bad[:3])}")
     return log.read_text()
+
+
+def operating_point(netlist, folder, name, timeout=600):
+    """A netlist's operating point as .nodeset lines for another session of the same netlist."""
+    text = "\n".join([netlist, ".control", "set noaskquit", "op", f"wrnodev {name}.ic", "rusage all", ".endc", ".end", ""])
+    run(text, folder, name, timeout)
+    return nodesets_from(Path(folder) / f"{name}.ic")
+
+
+def nodesets_from(path):
+    """.nodeset lines from a file that ngspice's wrnodev wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"missing node voltages {path}")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        if not match:
+            raise MeasurementError(f"{path}: unreadable line '{raw}'")
+        node, value = match.groups()
+        try:
+            float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unreadable voltage in '{raw}'") from None
+
+        # Skip device-internal nodes, which a nodeset cannot name
+        if "#" in node:
+            continue
+        lines.append(f".nodeset v({node})={value}")
+    if not lines:
+        raise MeasurementError(f"{path}: no node voltages")
+    return "\n".join(lines)
 
 
 def read_table(path, columns):

@@ -13,6 +13,27 @@ MAX_STEP = 0.5e-9
 TIMEOUT = 6000
 SAMPLE_OFFSET = 0.95 * decks.CLOCK_PERIOD
 
+# The flip-flops move D and the DAC gates on the falling clock edge. A sample
+# must come after that edge, its clock-to-gate delay and the DAC unit delay,
+# and before the next falling edge.
+DAC_EDGE = 0.5 * decks.CLOCK_PERIOD
+DAC_SETTLE = 3e-9
+
+
+def sample_codes(time, table, first_rise, clocks, vdd, offset=SAMPLE_OFFSET):
+    """Instants and thermometer counts of each clock's decision, read from the D pins."""
+    if not DAC_EDGE + DAC_SETTLE <= offset < DAC_EDGE + decks.CLOCK_PERIOD:
+        raise MeasurementError(f"sample offset {offset * 1e9:.2f} ns lies before the DAC edge has settled "
+                               f"({(DAC_EDGE + DAC_SETTLE) * 1e9:.2f} ns) or past the next one")
+    instants = first_rise + decks.CLOCK_PERIOD * np.arange(clocks) + offset
+    if instants[-1] > time[-1]:
+        raise MeasurementError("transient ends before the last sample")
+    missing = [name for name in OUTPUTS if name not in table]
+    if missing:
+        raise MeasurementError(f"transient table lacks {missing}")
+    columns = [np.interp(instants, time, table[name]) for name in OUTPUTS]
+    return instants, thermometer_count(np.column_stack(columns), vdd)
+
 
 class Run:
     """Sampled output codes, internal swings and supply currents of one transient."""
@@ -24,12 +45,7 @@ class Run:
         self.currents = currents
 
         # Sample each clock's code just before the next rising edge
-        instants = first_rise + decks.CLOCK_PERIOD * np.arange(clocks) + SAMPLE_OFFSET
-        if instants[-1] > time[-1]:
-            raise MeasurementError("transient ends before the last sample")
-        columns = [np.interp(instants, time, table[name]) for name in OUTPUTS]
-        self.instants = instants
-        self.counts = thermometer_count(np.column_stack(columns), vdd)
+        self.instants, self.counts = sample_codes(time, table, first_rise, clocks, vdd)
         self.codes = code_value(self.counts)
 
     def peak(self, plus, minus, first_clock, last_clock):

@@ -6,6 +6,11 @@ from .signals import MeasurementError
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 CODES = range(16)
+# Every bank switch is on at code 15. From there Newton reaches any code's
+# point in about 14 iterations, while a switch that had to turn on from the
+# nodesets of its off state took about 700.
+START_CODE = 15
+SESSION_LIMIT = 1800
 
 # The search only ranks codes 4.5% apart, so ten points a decade serve; a
 # single held code is measured on the fine sweep.
@@ -18,65 +23,92 @@ FINE = "dec 100 1meg 20meg"
 # limited to 20 uA, twice the largest DAC imbalance, so that Newton cannot
 # settle where it drives a saturated op-amp's inputs beyond the rails.
 DC_HOLD = """* differential dc servo (bench only)
-eservo1 servo1_in 0 xdut.v1p xdut.v1n 1
+eservo1 servo1_in 0 v1p v1n 1
 rservo1 servo1_in servo1 1meg
 cservo1 servo1 0 1u
-bservo1p 0 xdut.xint1.xp i = 20u * tanh(v(servo1) / 20m)
-bservo1n xdut.xint1.xn 0 i = 20u * tanh(v(servo1) / 20m)
-eservo2 servo2_in 0 xdut.v2p xdut.v2n 1
+bservo1p 0 xint1.xp i = 20u * tanh(v(servo1) / 20m)
+bservo1n xint1.xn 0 i = 20u * tanh(v(servo1) / 20m)
+eservo2 servo2_in 0 v2p v2n 1
 rservo2 servo2_in servo2 1meg
 cservo2 servo2 0 1u
-bservo2p 0 xdut.xint2.yp i = 20u * tanh(v(servo2) / 20m)
-bservo2n xdut.xint2.yn 0 i = 20u * tanh(v(servo2) / 20m)
+bservo2p 0 xint2.yp i = 20u * tanh(v(servo2) / 20m)
+bservo2n xint2.yn 0 i = 20u * tanh(v(servo2) / 20m)
 """
 
-# Start Newton at the intended state: every output code bit low, both
-# integrators at 0.6 V and the servo at rest. Without it some codes converge
-# to a spurious point with the virtual grounds beyond the rails.
-INTEGRATOR_NODES = ["xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n", "xdut.xint1.xp", "xdut.xint1.xn",
-                    "xdut.xint2.yp", "xdut.xint2.yn"]
-NODESETS = (".nodeset " + " ".join(f"v(d{bit})=0" for bit in range(7)) + " "
-            + " ".join(f"v({node})=0.6" for node in INTEGRATOR_NODES) + " "
+# Start Newton at the intended state: both integrators at the common mode,
+# the servo at rest and the comparators' latches cleared
+INTEGRATOR_NODES = ["v1p", "v1n", "v2p", "v2n", "xint1.xp", "xint1.xn", "xint2.yp", "xint2.yn"]
+
+
+def nodesets(vcm):
+    return (".nodeset " + " ".join(f"v({node})={vcm:g}" for node in INTEGRATOR_NODES) + " "
+            + " ".join(f"v(q{bit})=0" for bit in range(7)) + " "
             + " ".join(f"v({node})=0" for node in ("servo1", "servo2", "servo1_in", "servo2_in")))
 
 
-def ugf_deck(env, header, vdd, pairs, sweep=COARSE):
-    """AC runs of both integrators at each pair of codes, printing one line each."""
+def code_changes(vdd, trim1, trim2):
+    """Control lines that set both banks' codes."""
+    lines = []
+    for bank, code in (("trim1", trim1), ("trim2", trim2)):
+        for bit, value in enumerate(decks.bits(code)):
+            lines.append(f"alter v{bank}_{bit} dc = {value * vdd:g}")
+    return lines
+
+
+def ugf_netlist(env, header, vdd):
+    """The loop filter with a differential AC input and the servo, without analyses."""
     params = env.params
     vinp = f"dc {params['vcm']:g} ac 0.5"
     vinn = f"dc {params['vcm']:g} ac 0.5 180"
-    body = decks.pins(vdd, params, vinp, vinn, "dc 0", "dc 0", 0, 0)
-    lines = [
-        "* trim search",
+    return "\n".join([
+        "* trim search on the loop filter",
         header,
         f".include {env.netlist}",
         decks.parents(env.root),
-        body,
+        decks.loop_filter(env.root, vdd, params, vinp, vinn, START_CODE, START_CODE),
         DC_HOLD,
-        NODESETS,
-        # Stopped latches leave floating nodes, and 1 Tohm left some codes without
-        # an operating point; 1 Gohm is 0.004% of R1
-        ".options rshunt=1e9",
-        ".control",
-        "set noaskquit",
-    ]
-    for index, pair in enumerate(pairs):
-        for bank, code in zip(("trim1", "trim2"), pair):
-            for bit, value in enumerate(decks.bits(code)):
-                lines.append(f"alter v{bank}_{bit} dc = {value * vdd:g}")
+    ])
+
+
+def ugf_control(vdd, pairs, sweep=COARSE):
+    """AC runs at each pair of codes, printing one line each."""
+    lines = [".control", "set noaskquit"]
+    for index, (trim1, trim2) in enumerate(pairs):
+        lines += code_changes(vdd, trim1, trim2)
         lines += [
             f"ac {sweep}",
-            "let h1 = (v(xdut.v1p) - v(xdut.v1n)) / (v(vinp) - v(vinn))",
+            "let h1 = (v(v1p) - v(v1n)) / (v(vinp) - v(vinn))",
             "let h1db = db(h1)",
-            "let h2 = (v(xdut.v2p) - v(xdut.v2n)) / (v(xdut.v1p) - v(xdut.v1n))",
+            "let h2 = (v(v2p) - v(v2n)) / (v(v1p) - v(v1n))",
             "let h2c = abs(imag(h2))",
             "meas ac ugf1 when h1db = 0",
             "meas ac ugf2 when h2c = 1",
             f"echo \"code {index} ugf1 $&ugf1 ugf2 $&ugf2\"",
             "destroy all",
         ]
-    lines += [".endc", ".end", ""]
+    lines += ["rusage all", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def ugf_deck(env, header, vdd, pairs, sweep=COARSE, start=None):
+    """The whole search deck, started from given nodesets or from the guessed state."""
+    start = nodesets(env.params["vcm"]) if start is None else start
+    return "\n".join([ugf_netlist(env, header, vdd), start, ugf_control(vdd, pairs, sweep)])
+
+
+def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
+    """Runs a session of analyses with Newton started at the netlist's own operating point.
+
+    From the guessed state an operating point of the loop filter takes about
+    800 Newton iterations with gmin stepping. A short session therefore
+    solves it once and writes its node voltages, and the main session sets
+    them all as nodesets, so that each code's point takes a few iterations.
+    """
+    # KLU is quicker, but stops with 'out of memory' once a nodeset names a
+    # node between two rppd segments, so only the first session uses it
+    guess = "\n".join([netlist, nodesets(env.params["vcm"]), ".options klu"])
+    start = spice.operating_point(guess, env.folder, f"{name}_start")
+    return spice.run("\n".join([netlist, start, control]), env.folder, name, timeout)
 
 
 def parse_ugf(log, codes):
@@ -106,7 +138,8 @@ def closest(ugf_by_code, design):
 def search(env):
     """Codes for both banks at 27 C and 1.2 V for the corner's process."""
     header = env.header_at(SEARCH_TEMP, SEARCH_VDD)
-    log = spice.run(ugf_deck(env, header, SEARCH_VDD, [(code, code) for code in CODES]), env.folder, "trim_search")
+    log = solve(env, ugf_netlist(env, header, SEARCH_VDD), ugf_control(SEARCH_VDD, [(code, code) for code in CODES]),
+                "trim_search")
     found = parse_ugf(log, CODES)
     trim1 = closest({code: pair[0] for code, pair in found.items()}, decks.DESIGN_UGF1)
     trim2 = closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2)

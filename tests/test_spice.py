@@ -50,3 +50,29 @@ def test_header_without_temperature_fails(tmp_path):
                "SIGNOFF_VREFN": "0.3", "SIGNOFF_IBIAS": "1e-5"}
     with pytest.raises(MeasurementError):
         spice.Environment(environ).header_at(27, 1.2)
+
+
+RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xfront.xladder.r3
+Note: Dynamic gmin stepping completed
+code 0 ugf1 4.71216E+06 ugf2 9.82981E+06
+"""
+
+
+def test_log_filter_passes_recovered_singular_matrix():
+    assert spice.failures(RECOVERED) == []
+
+
+def test_log_filter_fails_timestep_and_errors():
+    stopped = RECOVERED + "doAnalyses: TRAN:  Timestep too small; time = 9.1037e-08, timestep = 1.25e-19: trouble with node \"vdd\"\n"
+    assert len(spice.failures(stopped)) == 1
+    broken = RECOVERED + "Error: measure  ugf1  (WHEN) : out of interval\n"
+    assert spice.failures(broken) == ["Error: measure  ugf1  (WHEN) : out of interval"]
+    assert len(spice.failures("ERROR: fatal error in ngspice, exit(1)\n")) == 1
+    assert len(spice.failures("run simulation interrupted\n")) == 1
+
+
+def test_run_fails_on_a_failed_measure(tmp_path):
+    deck = "* failed measure\nv1 a 0 dc 1 ac 1\nr1 a b 1k\nc1 b 0 1n\n.control\nac dec 5 1 10\nmeas ac f when vdb(b) = -3\necho \"f $&f\"\n.endc\n.end\n"
+    with pytest.raises(MeasurementError):
+        spice.run(deck, tmp_path, "failed_measure", timeout=60)
