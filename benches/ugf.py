@@ -11,8 +11,9 @@ def main():
     trim1, trim2, _ = trim.search(env)
 
     # Measure at the row's temperature and supply with the codes held
-    deck = trim.ugf_deck(env, env.header.read_text(), env.vdd, [(trim1, trim2)], trim.FINE)
-    found = trim.parse_ugf(spice.run(deck, env.folder, "ugf_point"), [0])
+    netlist = trim.ugf_netlist(env, env.header.read_text(), env.vdd)
+    log = trim.solve(env, netlist, trim.ugf_control(env.vdd, [(trim1, trim2)], trim.FINE), "ugf_point")
+    found = trim.parse_ugf(log, [0])
     ugf1 = found[0][0]
     spice.progress(f"integrator1 {ugf1 / 1e6:.4f} MHz at {env.temp:g} C, {env.vdd:g} V, design {decks.DESIGN_UGF1 / 1e6:.4f} MHz")
 

@@ -90,12 +90,6 @@ def ugf_control(vdd, pairs, sweep=COARSE):
     return "\n".join(lines)
 
 
-def ugf_deck(env, header, vdd, pairs, sweep=COARSE, start=None):
-    """The whole search deck, started from given nodesets or from the guessed state."""
-    start = nodesets(env.params["vcm"]) if start is None else start
-    return "\n".join([ugf_netlist(env, header, vdd), start, ugf_control(vdd, pairs, sweep)])
-
-
 def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
     """Runs a session of analyses with Newton started at the netlist's own operating point.
 

@@ -86,8 +86,10 @@ class FakeEnvironment:
 
 
 def test_search_deck_runs_every_code_in_one_session(tmp_path):
-    text = trim.ugf_deck(FakeEnvironment(tmp_path), "* header", 1.2, [(code, code) for code in trim.CODES])
-    assert text.count(".control") == 1 and text.startswith("* trim search")
+    netlist = trim.ugf_netlist(FakeEnvironment(tmp_path), "* header", 1.2)
+    control = trim.ugf_control(1.2, [(code, code) for code in trim.CODES])
+    text = netlist + control
+    assert netlist.startswith("* trim search") and ".control" not in netlist and control.count(".control") == 1
     assert sum(1 for line in text.splitlines() if line.startswith("ac ")) == 16
     assert 'echo "code 15 ugf1 $&ugf1 ugf2 $&ugf2"' in text
     assert "rshunt" not in text

@@ -76,3 +76,33 @@ def test_run_fails_on_a_failed_measure(tmp_path):
     deck = "* failed measure\nv1 a 0 dc 1 ac 1\nr1 a b 1k\nc1 b 0 1n\n.control\nac dec 5 1 10\nmeas ac f when vdb(b) = -3\necho \"f $&f\"\n.endc\n.end\n"
     with pytest.raises(MeasurementError):
         spice.run(deck, tmp_path, "failed_measure", timeout=60)
+
+
+def test_nodesets_from_node_voltages(tmp_path):
+    path = tmp_path / "start.ic"
+    path.write_text("* Intermediate Transient Solution\n* Circuit: * x\n.ic v(vdd) = 1.19952\n"
+                    ".ic v(xint1.xp) = 0.599986\n.ic v(n.xr1.nr1#i1) = 0.5\n.ic v(q0) = -2.5e-09\n")
+    assert spice.nodesets_from(path).splitlines() == [
+        ".nodeset v(vdd)=1.19952", ".nodeset v(xint1.xp)=0.599986", ".nodeset v(q0)=-2.5e-09"]
+
+
+def test_nodesets_refuse_missing_empty_and_garbled(tmp_path):
+    path = tmp_path / "start.ic"
+    with pytest.raises(MeasurementError):
+        spice.nodesets_from(path)
+    path.write_text("* Intermediate Transient Solution\n")
+    with pytest.raises(MeasurementError):
+        spice.nodesets_from(path)
+    path.write_text(".ic v(vdd) = 1.2\n.ic v(vss = 0\n")
+    with pytest.raises(MeasurementError):
+        spice.nodesets_from(path)
+    path.write_text(".ic v(vdd) = 1.2x\n")
+    with pytest.raises(MeasurementError):
+        spice.nodesets_from(path)
+
+
+def test_operating_point_of_a_divider(tmp_path):
+    netlist = "* divider\nv1 a 0 dc 1.2\nr1 a b 1k\nr2 b 0 3k"
+    lines = spice.operating_point(netlist, tmp_path, "divider", timeout=60).splitlines()
+    assert ".nodeset v(a)=1.2" in lines
+    assert ".nodeset v(b)=0.9" in lines
