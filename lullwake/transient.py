@@ -71,11 +71,8 @@ def deck(env, header, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
         decks.parents(env.root),
         decks.pins(vdd, env.params, vinp, vinn, decks.clock_pulse(vdd, first_rise), pd, trim1, trim2),
         # Relax reltol to ngspice's default and use KLU: device loads dominate, and
-        # 400 clocks at 1e-4 with the sparse solver took about an hour. The
-        # 100 Mohm shunts let Newton converge at clock edges where latch nodes
-        # are briefly left with only gate connections; they add about 20 uA to
-        # the supply current and 0.04% to the input resistors' load
-        ".options reltol=1e-3 klu rshunt=1e8",
+        # 400 clocks at 1e-4 with the sparse solver took about an hour
+        ".options reltol=1e-3 klu",
         ".save " + " ".join(saved) + " " + " ".join(f"i({source})" for source in SUPPLIES),
         f".tran {GRID:g} {stop:g} 0 {MAX_STEP:g}",
         ".control",
@@ -88,6 +85,7 @@ def deck(env, header, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
     lines += [
         "linearize " + " ".join(saved),
         "wrdata table.txt " + " ".join(saved),
+        "rusage all",
         ".endc",
         ".end",
         "",

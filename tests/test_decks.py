@@ -111,3 +111,12 @@ def test_loop_deck_opens_both_op_amps_at_every_code(tmp_path):
         for kind in loops.KINDS:
             assert f"wrdata {loops.table_name(label, kind, 15)} re im" in text
     assert "rshunt" not in text
+
+
+def test_transient_deck_loads_no_node_with_a_shunt(tmp_path):
+    from lullwake import transient
+    text = transient.deck(FakeEnvironment(tmp_path), "* header", "dc 0.8", "dc 0.4", "dc 0", 50e-9, 10, 7, 8,
+                          (60e-9, 250e-9))
+    assert "rshunt" not in text and "gshunt" not in text
+    assert ".options reltol=1e-3 klu" in text
+    assert ".tran 5e-10 2.5e-07 0 5e-10" in text
