@@ -129,18 +129,24 @@ def closest(ugf_by_code, design):
     return code
 
 
+def choose(found):
+    """TRIM1 from integrator 1's frequencies, TRIM2 from integrator 2's; a code at either end fails."""
+    trim1 = closest({code: pair[0] for code, pair in found.items()}, decks.DESIGN_UGF1)
+    trim2 = closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2)
+    for name, code in (("TRIM1", trim1), ("TRIM2", trim2)):
+        if code in (CODES[0], CODES[-1]):
+            raise MeasurementError(f"trim search: {name} landed on code {code}, the end of the bank")
+    return trim1, trim2
+
+
 def search(env):
     """Codes for both banks at 27 C and 1.2 V for the corner's process."""
     header = env.header_at(SEARCH_TEMP, SEARCH_VDD)
     log = solve(env, ugf_netlist(env, header, SEARCH_VDD), ugf_control(SEARCH_VDD, [(code, code) for code in CODES]),
                 "trim_search")
     found = parse_ugf(log, CODES)
-    trim1 = closest({code: pair[0] for code, pair in found.items()}, decks.DESIGN_UGF1)
-    trim2 = closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2)
     for code in CODES:
         spice.progress(f"code {code:2d}: integrator1 {found[code][0] / 1e6:.3f} MHz, integrator2 {found[code][1] / 1e6:.3f} MHz")
+    trim1, trim2 = choose(found)
     spice.progress(f"chosen TRIM1 {trim1}, TRIM2 {trim2}")
-    for name, code in (("TRIM1", trim1), ("TRIM2", trim2)):
-        if code in (0, 15):
-            raise MeasurementError(f"trim search: {name} landed on code {code}, the end of the bank")
     return trim1, trim2, found

@@ -31,3 +31,24 @@ def test_bits_order_is_least_significant_first():
 def test_design_frequencies():
     assert decks.DESIGN_UGF1 == pytest.approx(3.183e6, rel=1e-3)
     assert decks.DESIGN_UGF2 == pytest.approx(6.523e6, rel=1e-3)
+
+
+def sweep(first1, first2, step=0.955):
+    """Frequencies falling 4.5% a code from a start, for both integrators."""
+    return {code: (first1 * step ** code, first2 * step ** code) for code in trim.CODES}
+
+
+def test_choose_takes_each_bank_from_its_own_integrator():
+    # Integrator 1 crosses design near code 7, integrator 2 near code 8
+    found = sweep(decks.DESIGN_UGF1 / 0.955 ** 7, decks.DESIGN_UGF2 / 0.955 ** 8)
+    assert trim.choose(found) == (7, 8)
+    swapped = {code: (pair[1] * decks.DESIGN_UGF1 / decks.DESIGN_UGF2, pair[0] * decks.DESIGN_UGF2 / decks.DESIGN_UGF1)
+               for code, pair in found.items()}
+    assert trim.choose(swapped) == (8, 7)
+
+
+def test_choose_fails_at_either_end_of_a_bank():
+    with pytest.raises(MeasurementError, match="TRIM1 landed on code 15"):
+        trim.choose(sweep(decks.DESIGN_UGF1 * 1.1 / 0.955 ** 15, decks.DESIGN_UGF2 / 0.955 ** 8))
+    with pytest.raises(MeasurementError, match="TRIM2 landed on code 0"):
+        trim.choose(sweep(decks.DESIGN_UGF1 / 0.955 ** 7, decks.DESIGN_UGF2 * 0.8))

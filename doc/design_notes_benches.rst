@@ -1,0 +1,115 @@
+Design notes: benches and run time
+==================================
+
+Trim search operating points took 800 Newton iterations
+-------------------------------------------------------
+
+The trim search and the loops bench now run on the two integrators alone
+(the bias block, integrator 1 loaded by integrator 2, integrator 2 loaded by
+``quantizer_front`` with its comparator clock held low, and the DAC gate
+lines held at a thermometer count of 4 through 1 kohm). Each code still
+needs its own operating point, and the first version of the deck took 8 s a
+code at typical (135 s for the search) and about 1 minute at slow.
+
+Cause: Newton never converges from the guessed state. Every operating point
+went through ngspice's dynamic gmin stepping, about 800 iterations at 5 to
+20 ms each. Fixed gmin steps (``gminsteps=5``) halved that at typical, but
+at slow they failed into source stepping for every code, and at fast one
+code ended on a spurious point with no unity-gain crossing.
+
+Fix: a first short session solves the operating point once and writes its
+node voltages (``wrnodev``). The main session sets them all as nodesets, and
+every code then converges in about 14 iterations. The search takes 19 to
+23 s at every corner, the loops bench 70 to 92 s.
+
+Two details matter:
+
+- The first point is solved at code 15, where every bank switch is on.
+  Started from code 7, codes 8 to 15 took about 700 iterations each while
+  codes 0 to 7 took 14. A switch that must turn on from the nodesets of its
+  off state (its bank node floats at about 0.74 V, set by junction leakage)
+  defeats Newton, while a switch that turns off does not.
+- KLU stops with "doAnalyses: out of memory" as soon as a nodeset names a
+  node between two rppd segments (found by bisection: a single nodeset on
+  ``xint1.r1p1`` is enough). The first session uses KLU, the main session
+  the default sparse solver.
+
+The codes and frequencies agree with the earlier whole-modulator search to
+0.23% (same TRIM1 and TRIM2 at every corner).
+
+The slow tone run stopped at 91 ns
+----------------------------------
+
+The tone run at the slow corner stopped at 91.28 ns, 1.3 ns after a rising
+clock edge, with a timestep too small at node vdd. A 150 ns copy of that run
+on the circuits of that time reproduces the stop exactly. On the present
+circuits (with the third bias output and ``quantizer_front``) the same 150 ns
+run passes, with and without the node shunts.
+
+A run that saves every node voltage up to the stop shows what happens.
+Comparator 3 (the zero threshold) stays metastable for 0.8 ns: both StrongARM
+outputs sit at 0.51 V, so both of its buffered outputs fall together, and the
+NAND SR latch is driven into the state where q and qb are both high. The
+master latch of flip-flop 3 follows q3 to mid-rail. Newton fails while the two
+latches resolve. A copy with a 0 V ammeter in every supply branch of the
+quantizer and the comparators ran past 91.28 ns, so the stop itself is
+numerical, but the state that leads to it is not.
+
+Cause: at 90 ns both V2 outputs sit near 0 V. Comparator 3 compares V2+ with
+V2- while both reference inputs sit at vcm, so with its signal pair cut off
+it has no differential drive at all. V2 sits at ground because both
+integrators' output common mode collapses after power-down is released:
+
+.. list-table:: Common mode after PD falls at 40 ns, 150 ns run of the present circuits
+   :header-rows: 1
+
+   * - time
+     - V1 cm, slow
+     - V2 cm, slow
+     - V1 cm, typical
+     - V2 cm, typical
+   * - 60 ns
+     - 0.578 V
+     - 0.646 V
+     - 0.454 V
+     - 0.513 V
+   * - 70 ns
+     - 0.296 V
+     - 0.096 V
+     - 0.139 V
+     - 0.108 V
+   * - 90 ns
+     - 0.046 V
+     - -0.017 V
+     - 0.075 V
+     - 0.014 V
+   * - 130 ns
+     - 0.031 V
+     - 0.005 V
+     - 0.759 V
+     - 0.001 V
+   * - 149 ns
+     - 0.540 V
+     - 0.005 V
+     - 0.771 V
+     - 0.098 V
+
+The same run at slow shows two slow starts that precede the collapse. The
+ladder's tap 8, which is the op-amps' common-mode reference vcm, sits at
+0.90 V in power-down (the string floats up to VREFP) and decays only to
+0.81 V at 60 ns and 0.74 V at 79 ns, through the ladder's resistance and the
+2 pF on every tap. The bias output ib1 needs about 40 ns to rise (0.22 V at
+58 ns, 0.39 V at 79 ns). When the first DAC edge arrives at 60 ns, OTA1's
+tail node falls to 0 V by 67 ns and its input pair turns off, and both
+op-amps settle for a while in the state with their outputs at ground. The
+fix belongs to the ladder, bias and op-amp circuits: a vcm that is at 0.6 V
+when PD falls, a faster bias start, and an op-amp that cannot rest with its
+outputs at ground.
+
+Benches that no row uses are never run
+--------------------------------------
+
+A throwaway configuration showed that ``signoff run`` leaves out every bench
+that no ``[[spec]]`` row uses ("not run, as no row uses them"). The block
+benches and ``coefficients`` have no row, so a whole sign-off run does not
+run them. The run-time document gives the order in which it runs the others.
