@@ -37,30 +37,34 @@ Two details matter:
 The codes and frequencies agree with the earlier whole-modulator search to
 0.23% (same TRIM1 and TRIM2 at every corner).
 
-The slow tone run stopped at 91 ns
-----------------------------------
+The slow transients stop while V2 sits at ground
+-------------------------------------------------
 
 The tone run at the slow corner stopped at 91.28 ns, 1.3 ns after a rising
 clock edge, with a timestep too small at node vdd. A 150 ns copy of that run
-on the circuits of that time reproduces the stop exactly. On the present
-circuits (with the third bias output and ``quantizer_front``) the same 150 ns
-run passes, with and without the node shunts.
+on the circuits of that time reproduces the stop exactly. Without the 100
+Mohm node shunts, on the present circuits, the slow tone run stops at
+151.14 ns and the slow wake run at 611.34 ns (111 ns after PD falls), each
+1.1 to 1.3 ns after a rising clock edge and at node vdd. With the shunts the
+same tone run passes 151 ns.
 
-A run that saves every node voltage up to the stop shows what happens.
-Comparator 3 (the zero threshold) stays metastable for 0.8 ns: both StrongARM
-outputs sit at 0.51 V, so both of its buffered outputs fall together, and the
-NAND SR latch is driven into the state where q and qb are both high. The
-master latch of flip-flop 3 follows q3 to mid-rail. Newton fails while the two
-latches resolve. A copy with a 0 V ammeter in every supply branch of the
-quantizer and the comparators ran past 91.28 ns, so the stop itself is
-numerical, but the state that leads to it is not.
+Runs that save every node voltage up to each stop show the same state every
+time. Both V2 outputs sit within 10 mV of ground. Comparator 3 (the zero
+threshold) compares V2+ with V2- while both its reference inputs sit at
+vcm, so with its signal pair cut off it has no differential drive at all.
+Its StrongARM stays metastable for about 1 ns with both outputs near
+0.51 V, both buffered outputs (seta, setb) fall together to about 0.1 V, and
+the NAND SR latch is driven into the state where q and qb are both high
+(1.15 V and 0.96 V at 611.34 ns). Newton fails while the StrongARM and the
+SR latch resolve. A copy of the 91 ns case with a 0 V ammeter in every
+supply branch of the quantizer and the comparators ran past the stop, so
+the stop itself is numerical, but the state that leads to it is a circuit
+fault.
 
-Cause: at 90 ns both V2 outputs sit near 0 V. Comparator 3 compares V2+ with
-V2- while both reference inputs sit at vcm, so with its signal pair cut off
-it has no differential drive at all. V2 sits at ground because both
-integrators' output common mode collapses after power-down is released:
+Cause: both integrators' output common mode collapses after power-down is
+released, and at the slow corner V2 stays near ground for more than 100 ns:
 
-.. list-table:: Common mode after PD falls at 40 ns, 150 ns run of the present circuits
+.. list-table:: Common mode after PD falls at 40 ns, present circuits, no shunts
    :header-rows: 1
 
    * - time
@@ -94,17 +98,22 @@ integrators' output common mode collapses after power-down is released:
      - 0.771 V
      - 0.098 V
 
-The same run at slow shows two slow starts that precede the collapse. The
-ladder's tap 8, which is the op-amps' common-mode reference vcm, sits at
-0.90 V in power-down (the string floats up to VREFP) and decays only to
-0.81 V at 60 ns and 0.74 V at 79 ns, through the ladder's resistance and the
-2 pF on every tap. The bias output ib1 needs about 40 ns to rise (0.22 V at
-58 ns, 0.39 V at 79 ns). When the first DAC edge arrives at 60 ns, OTA1's
-tail node falls to 0 V by 67 ns and its input pair turns off, and both
-op-amps settle for a while in the state with their outputs at ground. The
-fix belongs to the ladder, bias and op-amp circuits: a vcm that is at 0.6 V
-when PD falls, a faster bias start, and an op-amp that cannot rest with its
-outputs at ground.
+A 1.2 us run at slow with the shunts shows V1's common mode back at 0.62 V
+by 200 ns and V2's by about 300 ns, after which V2's common mode settles at
+0.75 V rather than 0.6 V.
+
+The same runs show two slow starts ahead of the collapse. The ladder's
+tap 8, which is the op-amps' common-mode reference vcm, sits at 0.90 V in
+power-down (the string floats up to VREFP) and decays only to 0.81 V at
+60 ns and 0.74 V at 79 ns, through the ladder's resistance and the 2 pF on
+every tap. The bias output ib1 needs about 40 ns to rise (0.22 V at 58 ns,
+0.39 V at 79 ns). When the first DAC edge arrives at 60 ns, OTA1's tail node
+falls to 0 V by 67 ns, its input pair turns off, and both op-amps rest for a
+while with their outputs at ground. The fix belongs to the ladder, bias and
+op-amp circuits: a vcm that is at 0.6 V when PD falls, a faster bias start,
+and op-amps that cannot rest with their outputs at ground. A comparator
+preamplifier whose inputs tolerate V2 at ground would also keep comparator 3
+driven, but would leave the collapse itself.
 
 Benches that no row uses are never run
 --------------------------------------

@@ -1,11 +1,63 @@
 Run time
 ========
 
-The times below come from the whole sign-off run that ``.ci/run`` started on a
-clean clone on an 8-core machine, with sign-off running eight simulations at
-once. Each is the wall time of one run, from its command line to its last
-written file; every ngspice run is single-threaded and the machine was full
-for most of the run, so these are close to, and no lower than, CPU times.
+A whole sign-off run is set by its longest simulation, the 400-clock tone
+transient, and by when that simulation starts. This document gives the order
+in which ``signoff run`` starts the benches, the CPU time of each bench at
+each corner, and how the trim search and the loop-gain runs were made short.
+
+Order of the runs
+-----------------
+
+``signoff run`` starts the simulations in the order of the ``[[spec]]`` rows
+that use them. It walks the rows in file order, included files first, and
+queues each (bench, corner, point) that a row needs and that is not queued
+yet. It keeps as many simulations running as it has cores (eight here). The
+order of the ``[[bench]]`` entries and their ``minutes`` keys play no part,
+and a row written in the project's own configuration comes after every row
+of the included limits. A bench that no row uses is not run at all, so the
+block benches, ``coefficients`` and ``leakage`` never run in a whole sign-off.
+
+This was found with a throwaway configuration outside the project: command
+benches that only log their start time, sleep and print a figure, run with
+``signoff run`` in three arrangements (rows in bench order, rows in reverse
+order, rows split between an included file and the configuration with a
+bench that no row uses). Every start followed the row order.
+
+The rows of the locked limits therefore fix the order for lullwake:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rows, in file order
+     - simulations queued
+   * - ``sndr_750k``, ``sndr_1300k``
+     - none until the model bench exists
+   * - ``wake``
+     - wake at typical, slow and fast
+   * - ``opamp1_phase_margin``
+     - loops at typical, slow and fast
+   * - ``integrator1_ugf``
+     - ugf at 18 points
+   * - ``active_current``
+     - tone at typical
+   * - ``powerdown_current``
+     - pd at fast
+   * - ``tone_corners``
+     - tone at slow and fast
+
+The project cannot move tone ahead of wake, loops and ugf without changing
+the locked row order. What it can do is keep the runs ahead of tone short.
+With the loop-filter search and loops bench below, the three loops runs and
+18 ugf runs take about 13 CPU minutes together, so the tone runs start
+about 2 to 3 minutes into a run on eight cores instead of 37.
+
+CPU time of each bench
+----------------------
+
+Each figure is the CPU time of one run, measured with ``rusage`` on this
+machine with at most two simulations at once. The times of the earlier
+whole-modulator benches are given for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -15,42 +67,71 @@ for most of the run, so these are close to, and no lower than, CPU times.
      - slow
      - fast
      - notes
-   * - tone
-     - 36.1 min
-     - 4.8 min (stopped at 91 ns)
-     - 35.1 min
-     - trim search (about 4 min) and the 400-clock transient
-   * - wake
-     - 24.8 min
-     - 26.0 min
-     - 24.9 min
-     - trim search and a 5 us transient (0.5 us of it in power-down)
-   * - loops
-     - 16.5 min (stopped at code 11)
-     - 31.9 min
-     - 21.9 min
-     - 32 AC sessions, one at a time
+   * - trim search, loop filter
+     - 23 s
+     - 21 s
+     - 19 s
+     - all 16 codes of both banks, 27 C and 1.2 V
+   * - trim search, whole modulator (earlier)
+     - 256 s
+     - 243 s
+     - 244 s
+     - same codes chosen at every corner
    * - ugf
-     - 4.8 to 6.7 min
-     - 5.5 to 6.4 min
-     - 4.0 to 5.7 min
-     - six points a corner, each its own trim search
+     - 33 s
+     - 36 s
+     - 32 s
+     - each of 6 points a corner, search included
+   * - loops
+     - 69 s
+     - 92 s
+     - 88 s
+     - one session, 64 AC analyses (22 to 32 min before)
+   * - tone
+     - 25.0 min
+     - stopped at 151 ns
+     -
+     - 0.5 min search, 24.5 min transient at typical (36 min before)
+   * - wake
+     - 12.3 min
+     - stopped at 611 ns
+     -
+     - 0.4 min search, 11.8 min transient at typical (25 min before)
    * - pd
      -
      -
      - 0.2 min
      - transient with the clock stopped
 
-The whole ``.ci/run`` took 65 minutes on 8 cores (317 minutes of CPU).
+Trim search and loop gain
+-------------------------
 
-The longest transistor transient is the tone run at the slow corner. The plan
-held it to 20 minutes. At the slow corner it stopped at 91 ns, so its time is not known; at
-typical and fast the 400-clock transient took 32 and 31 minutes after a
-4-minute trim search, over the 20-minute aim. The first
-version of the deck, with the kit's recommended reltol of 1e-4, the sparse
-solver and a 0.5 ns maximum step, would have taken about 90 minutes at the
-typical corner: it needed about 680 Newton iterations a clock at 14 ms each.
-The deck now uses KLU, ngspice's default reltol of 1e-3 and 100 Mohm node
-shunts, which brought it to about 4 iterations a timepoint; the design notes
-give the steps. Device evaluation of some 900 PSP transistors and 750 rppd
-instances is what remains, about 8 ms a Newton iteration.
+Both benches run the two integrators alone, each loaded by its real next
+stage, with every code in one ngspice session. An operating point of this
+loop filter takes about 800 Newton iterations from the guessed state, so a
+short first session solves it once at code 15 and writes its node voltages,
+and the main session starts every code from them as nodesets. Each code then
+converges in about 14 iterations. The design notes give the details.
+
+Transient without node shunts
+-----------------------------
+
+The whole-modulator transient no longer sets ``rshunt``. A 150 ns run of the
+tone deck shows that the shunts cost nothing in run time on the present
+circuits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - with 100 Mohm shunts
+     - without
+   * - typical
+     - 2856 iterations, 30.1 s
+     - 2774 iterations, 29.7 s
+   * - slow
+     - 3353 iterations, 33.5 s
+     - 3120 iterations, 30.8 s
+
+The full typical tone transient without shunts took 158,489 iterations over
+44,328 timepoints (3.6 a timepoint).
