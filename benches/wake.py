@@ -32,11 +32,17 @@ def main():
     error, index = signals.worst_deviation(means, INPUT_FS)
     spice.progress(f"worst mean {means[index]:.4f} FS at {ends[index] * 1e6:.3f} us, {means.size} means judged")
 
-    # Take the signed static error over all clocks after the settling budget
-    static = signals.static_error(run.codes, run.instants - RELEASE, SETTLED, INPUT_FS)
+    # Take the signed static error over all clocks after the settling budget,
+    # from the plain mean and from the first integrator's steps
+    settled = run.instants - RELEASE >= SETTLED
+    mean = signals.static_error(run.codes, run.instants - RELEASE, SETTLED, INPUT_FS)
+    static = signals.held_code_error(run.at_samples("v1p", "v1n")[settled], run.codes[settled], INPUT_FS)
+    spice.progress(f"static error {static * 100:+.4f}% FS from the integrator steps, {mean * 100:+.4f}% FS from "
+                   f"the mean of {settled.sum()} codes")
 
     print(f"error_pct_fs = {error * 100:.4f}")
     print(f"static_error_pct_fs = {static * 100:.4f}")
+    print(f"mean_error_pct_fs = {mean * 100:.4f}")
     print(f"trim1_code = {trim1}")
     print(f"trim2_code = {trim2}")
 

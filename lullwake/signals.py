@@ -119,3 +119,28 @@ def static_error(values, instants, start, target):
     if not settled.any():
         raise MeasurementError("static error: no sample after the settling time")
     return float(np.mean(record[settled])) - target
+
+
+def held_code_error(state, codes, target):
+    """Static error from the steps of the first integrator between samples.
+
+    state[k] is the integrator's differential output at sample k and
+    codes[k] the code decided there. Between samples k and k + 1 the DAC
+    holds codes[k] for part of the clock and codes[k + 1] for the rest, so
+    each step is a + b0 codes[k] + b1 codes[k + 1], with the split fitted
+    rather than assumed. The code at which the integrator would hold still,
+    -a / (b0 + b1), less the target is the static error, free of the
+    resolution that a plain mean of a few hundred codes has.
+    """
+    state = finite_array(state, "held code error state", minimum=8)
+    codes = finite_array(codes, "held code error codes", minimum=8)
+    if state.size != codes.size:
+        raise MeasurementError("held code error: state and codes differ in length")
+    basis = np.column_stack([np.ones(codes.size - 1), codes[:-1], codes[1:]])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasurementError("held code error: the codes do not vary enough to fit the integrator")
+    (offset, held, next_code), *_ = np.linalg.lstsq(basis, np.diff(state), rcond=None)
+    gain = held + next_code
+    if not np.isfinite(gain) or abs(gain) < 1e-9 * max(1.0, np.ptp(state)):
+        raise MeasurementError("held code error: the integrator does not respond to the code")
+    return float(-offset / gain) - target

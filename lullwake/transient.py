@@ -48,6 +48,10 @@ class Run:
         self.instants, self.counts = sample_codes(time, table, first_rise, clocks, vdd)
         self.codes = code_value(self.counts)
 
+    def at_samples(self, plus, minus):
+        """A differential node pair at each sample instant."""
+        return np.interp(self.instants, self.time, self.table[plus] - self.table[minus])
+
     def peak(self, plus, minus, first_clock, last_clock):
         """Largest differential magnitude between two clocks, between samples too."""
         start = self.first_rise + first_clock * decks.CLOCK_PERIOD

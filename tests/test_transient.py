@@ -108,3 +108,56 @@ def test_static_error_keeps_its_sign():
         signals.static_error(values, instants, 10e-6, 0.5)
     with pytest.raises(MeasurementError):
         signals.static_error(values[:-1], instants, 1.7e-6, 0.5)
+
+
+def loop_record(clocks, level, gain, step, share=0.55, seed=3):
+    """First-order loop with a DAC of the given gain: integrator samples and 8-level codes."""
+    rng = np.random.default_rng(seed)
+    state = [0.0]
+    codes = []
+    held = 0.0
+    for _ in range(clocks):
+        # Quantize the state with a little dither to 8 levels
+        code = np.clip(np.round((state[-1] / abs(step) + rng.uniform(-0.1, 0.1) + 1) * 3.5), 0, 7) * 2 / 7 - 1
+        codes.append(code)
+        if len(codes) > 1:
+            feedback = share * held + (1 - share) * code
+            state.append(state[-1] + step * (level - gain * feedback))
+        held = code
+    return np.array(state), np.array(codes[: len(state)])
+
+
+def test_held_code_error_finds_a_weak_dac():
+    # A DAC 2.2% weak holds the mean at 0.5 / 0.978, an error of +1.125% FS
+    state, codes = loop_record(141, 0.5, 0.978, 0.32)
+    error = signals.held_code_error(state, codes, 0.5)
+    assert error == pytest.approx(0.5 / 0.978 - 0.5, abs=1e-9)
+    assert abs(np.mean(codes) - 0.5) > 1e-3
+
+
+def test_held_code_error_fits_the_split_of_the_clock():
+    for share in (0.4, 0.55, 0.7):
+        state, codes = loop_record(141, 0.5, 0.978, 0.32, share=share)
+        assert signals.held_code_error(state, codes, 0.5) == pytest.approx(0.5 / 0.978 - 0.5, abs=1e-9)
+
+
+def test_held_code_error_keeps_sign_and_polarity():
+    state, codes = loop_record(141, 0.5, 1.02, -0.32)
+    assert signals.held_code_error(state, codes, 0.5) == pytest.approx(0.5 / 1.02 - 0.5, abs=1e-9)
+    state, codes = loop_record(141, -0.25, 1.0, 0.32)
+    assert signals.held_code_error(state, codes, -0.25) == pytest.approx(0.0, abs=1e-9)
+    assert signals.held_code_error(state, codes, -0.2) == pytest.approx(-0.05, abs=1e-9)
+
+
+def test_held_code_error_refuses_garbled_records():
+    state, codes = loop_record(60, 0.5, 1.0, 0.32)
+    with pytest.raises(MeasurementError):
+        signals.held_code_error(state[:-1], codes, 0.5)
+    with pytest.raises(MeasurementError):
+        signals.held_code_error(state, np.full(codes.size, 3 / 7), 0.5)
+    with pytest.raises(MeasurementError):
+        signals.held_code_error(np.zeros(codes.size), codes, 0.5)
+    with pytest.raises(MeasurementError):
+        signals.held_code_error(np.r_[state[:-1], np.nan], codes, 0.5)
+    with pytest.raises(MeasurementError):
+        signals.held_code_error(state[:5], codes[:5], 0.5)
