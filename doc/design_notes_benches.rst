@@ -115,6 +115,26 @@ and op-amps that cannot rest with their outputs at ground. A comparator
 preamplifier whose inputs tolerate V2 at ground would also keep comparator 3
 driven, but would leave the collapse itself.
 
+The wake error came from the node shunts
+----------------------------------------
+
+The first circuit's wake runs read 1.34% FS at typical and fast against the
+1% FS limit, with a static error of 0.96% FS. Through the 62 internal nodes
+of every DAC1 unit, the transient's 100 Mohm shunts weakened DAC1 by 2.2%,
+which accounts for the whole static error. With the shunts removed the wake
+bench reads 0.446% FS at typical and at fast, one step of the 64-clock mean.
+
+The wake bench now prints the static error with its sign. The plain mean of
+the 141 codes after 1.7 us moves in steps of 0.2% FS, so it cannot show the
+0.10% FS budget. The bench therefore also fits each step of the first
+integrator between samples to the two codes that the DAC holds during it and
+takes the code at which the integrator would hold still. On the typical and
+fast runs the fit leaves 0.05 mV rms per step, and the static error reads
+-0.037% FS and -0.061% FS (the plain mean reads -0.051% FS at both). The
+fitted split of the clock puts the effective DAC edge about 4 ns after the
+falling clock edge (0.70 of the clock from one sample to the next holds the
+earlier code, against 0.55 for an edge exactly at the falling clock edge).
+
 Benches that no row uses are never run
 --------------------------------------
 

@@ -90,18 +90,18 @@ whole-modulator benches are given for comparison.
    * - tone
      - 25.0 min
      - stopped at 151 ns
-     -
-     - 0.5 min search, 24.5 min transient at typical (36 min before)
+     - 21.2 min
+     - 0.5 min search and the 400-clock transient (36 and 35 min before)
    * - wake
      - 12.3 min
      - stopped at 611 ns
-     -
-     - 0.4 min search, 11.8 min transient at typical (25 min before)
+     - 13.3 min
+     - 0.4 min search and the 5 us transient (25 min before)
    * - pd
-     -
-     -
      - 0.2 min
-     - transient with the clock stopped
+     - 0.2 min
+     - 0.2 min
+     - transient with the clock stopped; its row is at fast only
 
 Trim search and loop gain
 -------------------------
@@ -133,5 +133,8 @@ circuits:
      - 3353 iterations, 33.5 s
      - 3120 iterations, 30.8 s
 
-The full typical tone transient without shunts took 158,489 iterations over
-44,328 timepoints (3.6 a timepoint).
+The full tone transients without shunts took 158,489 iterations over 44,328
+timepoints at typical and 156,792 over 44,501 at fast (3.5 a timepoint). The
+slow tone and wake runs stop at a clock edge while both V2 outputs sit at
+ground after power-down is released. The design notes give the cause, which
+lies in the circuits, and the shunts only hid it.
