@@ -131,7 +131,7 @@ integrator between samples to the two codes that the DAC holds during it and
 takes the code at which the integrator would hold still. On the typical and
 fast runs the fit leaves 0.05 mV rms per step, and the static error reads
 -0.037% FS and -0.061% FS (the plain mean reads -0.051% FS at both). The
-fitted split of the clock puts the effective DAC edge about 4 ns after the
+fitted split of the clock puts the effective DAC edge about 3 ns after the
 falling clock edge (0.70 of the clock from one sample to the next holds the
 earlier code, against 0.55 for an edge exactly at the falling clock edge).
 
