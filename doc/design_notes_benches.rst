@@ -34,8 +34,29 @@ Two details matter:
   ``xint1.r1p1`` is enough). The first session uses KLU, the main session
   the default sparse solver.
 
-The codes and frequencies agree with the earlier whole-modulator search to
-0.23% (same TRIM1 and TRIM2 at every corner).
+The loop-filter search picks the same codes as the earlier whole-modulator
+search at every corner, and its frequencies agree with that search's to
+0.23% at every code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - TRIM1, TRIM2, loop filter
+     - TRIM1, TRIM2, whole modulator
+     - largest difference, integrator 1 and 2
+   * - typical
+     - 7, 8
+     - 7, 8
+     - 0.15%, 0.15%
+   * - slow
+     - 3, 4
+     - 3, 4
+     - 0.15%, 0.23%
+   * - fast
+     - 12, 13
+     - 12, 13
+     - 0.14%, 0.15%
 
 The slow transients stop while V2 sits at ground
 -------------------------------------------------
