@@ -80,7 +80,11 @@ the NAND SR latch is driven into the state where q and qb are both high
 SR latch resolve. A copy of the 91 ns case with a 0 V ammeter in every
 supply branch of the quantizer and the comparators ran past the stop, so
 the stop itself is numerical, but the state that leads to it is a circuit
-fault.
+fault. At 91.28 ns that copy shows comparator 3 drawing 89 uA from VDD,
+against under 1 uA for comparator 2: 64 uA through the SR latch's set PMOS
+(xm24) as q3 rises with both latch inputs low, 11 to 13 uA through each
+StrongARM latch PMOS (xm16, xm17) held at mid-rail, and about 5 uA through
+each output buffer.
 
 Cause: both integrators' output common mode collapses after power-down is
 released, and at the slow corner V2 stays near ground for more than 100 ns:
