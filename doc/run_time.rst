@@ -49,7 +49,7 @@ The rows of the locked limits therefore fix the order for lullwake:
 The project cannot move tone ahead of wake, loops and ugf without changing
 the locked row order. What it can do is keep the runs ahead of tone short.
 With the loop-filter search and loops bench below, the three loops runs and
-18 ugf runs take about 13 CPU minutes together, so the tone runs start
+18 ugf runs take about 14 CPU minutes together, so the tone runs start
 about 2 to 3 minutes into a run on eight cores instead of 37.
 
 CPU time of each bench
@@ -98,9 +98,9 @@ whole-modulator benches are given for comparison.
      - 13.3 min
      - 0.4 min search and the 5 us transient (25 min before)
    * - pd
-     - 0.2 min
-     - 0.2 min
-     - 0.2 min
+     - 14 s
+     - 18 s
+     - 14 s
      - transient with the clock stopped; its row is at fast only
 
 Trim search and loop gain
@@ -137,4 +137,5 @@ The full tone transients without shunts took 158,489 iterations over 44,328
 timepoints at typical and 156,792 over 44,501 at fast (3.5 a timepoint). The
 slow tone and wake runs stop at a clock edge while both V2 outputs sit at
 ground after power-down is released. The design notes give the cause, which
-lies in the circuits, and the shunts only hid it.
+lies in the circuits. The shunts do not remove it: with them the present
+slow tone run passes 151 ns, but the earlier circuits stopped at 91 ns.
