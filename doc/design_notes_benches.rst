@@ -13,7 +13,7 @@ code at typical (135 s for the search) and about 1 minute at slow.
 
 Cause: Newton never converges from the guessed state. Every operating point
 went through ngspice's dynamic gmin stepping, about 800 iterations at 5 to
-20 ms each. Fixed gmin steps (``gminsteps=5``) halved that at typical, but
+20 ms each. Fixed gmin steps (``gminsteps=5``) cut that to about 300 at typical, but
 at slow they failed into source stepping for every code, and at fast one
 code ended on a spurious point with no unity-gain crossing.
 
@@ -69,7 +69,7 @@ Mohm node shunts, on the present circuits, the slow tone run stops at
 1.1 to 1.3 ns after a rising clock edge and at node vdd. With the shunts the
 same tone run passes 151 ns.
 
-Runs that save every node voltage up to each stop show the same state every
+Runs that save the node voltages up to each stop show the same state every
 time. Both V2 outputs sit within 10 mV of ground. Comparator 3 (the zero
 threshold) compares V2+ with V2- while both its reference inputs sit at
 vcm, so with its signal pair cut off it has no differential drive at all.
