@@ -14,8 +14,10 @@ def test_committed_netlist_is_generated(name):
     assert (ROOT / "circuits" / f"{name}.sp").read_text() == dac_netlist.netlist(name)
 
 
-@pytest.mark.parametrize("name,segments", [("dac1", 21), ("dac2", 29)])
-def test_every_unit_has_its_own_segments(name, segments):
+@pytest.mark.parametrize("name", sorted(dac_netlist.DACS))
+def test_every_unit_has_its_own_segments(name):
+    # The segment count follows the coefficient solution, so it is read from the writer
+    segments = dac_netlist.DACS[name]["segments"]
     lines = dac_netlist.netlist(name).splitlines()
     resistors = [line.split()[0] for line in lines if " rppd " in line]
     assert len(resistors) == 14 * segments
