@@ -1,78 +1,83 @@
-* comparator decision time and power-down
+* comparator decision, preamplifier delay, kickback and power-down
 
-* supplies
+* supplies and references
 vsup supply 0 {vdd}
 rsup supply vdd 0.5
-vcmsrc cm 0 {vcm}
+vbias biassupply 0 {vdd}
+vrefpsrc refpsrc 0 {vrefp}
+rrefp refpsrc vrefp 2
+vrefnsrc refnsrc 0 {vrefn}
+rrefn refnsrc vrefn 2
 
-* clock, first rising edge at 5 ns
-vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* clock, six rising edges from 25 ns, then held low
+vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 9.9n 20n 6)
 rclk clksrc clk 50
 
-* signal, half of the differential input on each side
-vsigp sigp cm pwl(0 -1m 17n -1m 17.2n 1m 37n 1m 37.2n -1m 57n -1m 57.2n 100m 97n 100m 97.2n 115m
-+ 117n 115m 117.2n 110m 137n 110m 137.2n -125m 177n -125m 177.2n -110m 197n -110m
-+ 197.2n -115m 217n -115m 217.2n -110m)
-vsign sign cm pwl(0 1m 17n 1m 17.2n -1m 37n -1m 37.2n 1m 57n 1m 57.2n -100m 97n -100m 97.2n -115m
-+ 117n -115m 117.2n -110m 137n -110m 137.2n 125m 177n 125m 177.2n 110m 197n 110m
-+ 197.2n 115m 217n 115m 217.2n 110m)
-rinp sigp inp 50
-rinn sign inn 50
+* differential input about the ladder's middle tap, one value a clock
+* Each comparator gets V2 through one seventh of OTA2's output, 4.9 kohm and 20 fF a side.
+* After the last decision the input ramps at 20 mV/ns through both thresholds with the
+* clock low, for the preamplifier delay.
+bsigp sigp 0 v = v(vcm) + 0.5*v(drive)
+bsign sign 0 v = v(vcm) - 0.5*v(drive)
+vdrive drive 0 pwl(0 1m 37n 1m 37.2n -1m 57n -1m 57.2n 1m 77n 1m 77.2n -222m 97n -222m 97.2n -228m
++ 117n -228m 117.2n -222m 160n -222m 160.1n -260m 175n 40m)
+rzp sigp inzp 4.9k
+rzn sign inzn 4.9k
+czp inzp 0 20f
+czn inzn 0 20f
+rlp sigp inlp 4.9k
+rln sign inln 4.9k
+clp inlp 0 20f
+cln inln 0 20f
 
-* reference taps, 0 then +225 mV then -225 mV
-vrefp refsrcp cm pwl(0 0 50n 0 51n 112.5m 130n 112.5m 131n -112.5m)
-vrefn refsrcn cm pwl(0 0 50n 0 51n -112.5m 130n -112.5m 131n 112.5m)
-rrefp refsrcp refp 3.3k
-rrefn refsrcn refn 3.3k
-xcrefp refp 0 cap_cmim w=36.5u l=36.5u
-xcrefn refn 0 cap_cmim w=36.5u l=36.5u
-
-* power-down after the last decision
-vpd pdsrc 0 pwl(0 0 236n 0 236.1n {vdd})
+* power-down after the delay ramp
+vpd pdsrc 0 pwl(0 0 190n 0 190.1n {vdd})
 rpd pdsrc pd 1k
 
-* device and flip-flop load
-xdut inp inn refp refn clk ibn q pd vdd 0 comparator
+* ladder, the zero comparator and the low comparator on taps 5 and 11
+xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd 0 ladder
+xzero inzp inzn vcm vcm clk ibn qz pd vdd 0 comparator
+xlow inlp inln tap5 tap11 clk ibn ql pd vdd 0 comparator
 
-* preamplifier bias reference
-ibn vdd ibn {ibias}
-xmbias ibn ibn 0 0 sg13_lv_nmos w=4u l=1u ng=1
-xcq q 0 cparasitic c=5f
+* preamplifier bias reference, as in the quantizer
+ibn biassupply ibn {ibias}
+xmbias ibn ibn 0 0 sg13_lv_nmos w=4u l=1u ng=2
 
-.save v(clk) v(q) v(vdd) i(vsup)
-.tran 10p 290n
+* flip-flop input load
+xcqz qz 0 cparasitic c=5f
+xcql ql 0 cparasitic c=5f
+
+.save v(clk) v(qz) v(ql) v(vdd) i(vsup) v(inzp) v(inzn) v(inlp) v(inln) v(vcm) v(tap5) v(tap11)
+.save v(xzero.pop) v(xzero.pon) v(xlow.pop) v(xlow.pon) v(pd)
+.tran 10p 240n
 
 .control
 run
-meas tran vhigh find v(vdd) at=2n
+meas tran vhigh find v(vdd) at=20n
 let half = vhigh/2
 
-* decision delays, zero reference
-meas tran tc1 when v(clk)=half rise=1 td=24n
-meas tran tq1 when v(q)=half rise=1 td=24n
-meas tran tc2 when v(clk)=half rise=1 td=44n
-meas tran tq2 when v(q)=half fall=1 td=44n
-
-* decision delays, reference at +-225 mV and 5 mV overdrive
-* Kickback onto the 2 pF taps moves these thresholds by about 2 mV, so 2 mV would not
-* decide reliably here.
-meas tran tc3 when v(clk)=half rise=1 td=104n
-meas tran tq3 when v(q)=half rise=1 td=104n
-meas tran tc4 when v(clk)=half rise=1 td=124n
-meas tran tq4 when v(q)=half fall=1 td=124n
-meas tran tc5 when v(clk)=half rise=1 td=184n
-meas tran tq5 when v(q)=half rise=1 td=184n
-meas tran tc6 when v(clk)=half rise=1 td=204n
-meas tran tq6 when v(q)=half fall=1 td=204n
+* decision times and values, one comparator a clock
+meas tran tc0 when v(clk)=half rise=1
+meas tran tc1 when v(clk)=half rise=2
+meas tran tc2 when v(clk)=half rise=3
+meas tran tc3 when v(clk)=half rise=4
+meas tran tc4 when v(clk)=half rise=5
+meas tran tc5 when v(clk)=half rise=6
+meas tran tq0 when v(qz)=half rise=1 td=25n
+meas tran tq1 when v(qz)=half fall=1 td=45n
+meas tran tq2 when v(qz)=half rise=1 td=65n
+meas tran tq3 when v(qz)=half fall=1 td=85n
+meas tran tq4 when v(ql)=half fall=1 td=105n
+meas tran tq5 when v(ql)=half rise=1 td=125n
+let delay = vector(6)
+let delay[0] = tq0 - tc0
+let delay[1] = tq1 - tc1
+let delay[2] = tq2 - tc2
+let delay[3] = tq3 - tc3
+let delay[4] = tq4 - tc4
+let delay[5] = tq5 - tc5
 
 * reject a decision outside its own clock phase
-let delay = vector(6)
-let delay[0] = tq1 - tc1
-let delay[1] = tq2 - tc2
-let delay[2] = tq3 - tc3
-let delay[3] = tq4 - tc4
-let delay[4] = tq5 - tc5
-let delay[5] = tq6 - tc6
 let k = 0
 while k < 6
   if delay[k] < 0 or delay[k] > 10n
@@ -80,17 +85,77 @@ while k < 6
   end
   let k = k + 1
 end
-let zero_ns = 1e9 * max(delay[0], delay[1])
-let wide_ns = 1e9 * max(max(delay[2], delay[3]), max(delay[4], delay[5]))
+let decide_zero = 1e9 * max(max(delay[0], delay[1]), max(delay[2], delay[3]))
+let decide_low = 1e9 * max(delay[4], delay[5])
 
-* supply current and q in power-down
-meas tran isup avg i(vsup) from=20n to=140n
-let idd = -1e6 * isup
-meas tran qpd find v(q) at=285n
+* preamplifier delay on the 20 mV/ns ramp, input pins against preamplifier outputs
+let dzero = v(inzp) - v(inzn)
+let dlow = v(inlp) - v(inln) - (v(tap5) - v(tap11))
+let ozero = v(xzero.pop) - v(xzero.pon)
+let olow = v(xlow.pop) - v(xlow.pon)
+meas tran tinz when dzero=0 rise=1 td=161n
+meas tran toutz when ozero=0 rise=1 td=161n
+meas tran tinl when dlow=0 rise=1 td=161n
+meas tran toutl when olow=0 rise=1 td=161n
+let preamp_zero = 1e9 * (toutz - tinz)
+let preamp_low = 1e9 * (toutl - tinl)
 
-echo "t_decide_ns = $&zero_ns"
-echo "t_decide_225_ns = $&wide_ns"
+* preamplifier gain from the slope of the same crossing
+meas tran oz1 find ozero at=$&toutz
+let tz2 = toutz + 0.25n
+meas tran oz2 find ozero at=$&tz2
+let gain_zero = (oz2 - oz1) / (20e6 * 0.25n)
+let tl2 = toutl + 0.25n
+meas tran ol1 find olow at=$&toutl
+meas tran ol2 find olow at=$&tl2
+let gain_low = (ol2 - ol1) / (20e6 * 0.25n)
+
+* kickback on the comparator inputs within 4 ns of each rising edge
+let cmz = (v(inzp) + v(inzn)) / 2
+let cml = (v(inlp) + v(inln)) / 2
+let kick_cm = 0
+let kick_diff = 0
+let k = 0
+let edge = 25n
+while k < 6
+  let before = edge - 0.2n
+  let after = edge + 4n
+  meas tran cz0 find cmz at=$&before
+  meas tran czmax max cmz from=$&edge to=$&after
+  meas tran czmin min cmz from=$&edge to=$&after
+  meas tran cl0 find cml at=$&before
+  meas tran clmax max cml from=$&edge to=$&after
+  meas tran clmin min cml from=$&edge to=$&after
+  meas tran dz0 find dzero at=$&before
+  meas tran dzmax max dzero from=$&edge to=$&after
+  meas tran dzmin min dzero from=$&edge to=$&after
+  let kick_cm = max(kick_cm, max(max(czmax - cz0, cz0 - czmin), max(clmax - cl0, cl0 - clmin)))
+  let kick_diff = max(kick_diff, max(dzmax - dz0, dz0 - dzmin))
+  let k = k + 1
+  let edge = edge + 20n
+end
+let kick_cm_mv = 1e3 * kick_cm
+let kick_diff_mv = 1e3 * kick_diff
+
+* supply current while clocked, two comparators, bias diode excluded
+meas tran isup avg i(vsup) from=25n to=145n
+meas tran ipd avg i(vsup) from=220n to=240n
+let idd = -0.5e6 * isup
+let ipd_na = -1e9 * ipd
+meas tran qzpd find v(qz) at=240n
+meas tran qlpd find v(ql) at=240n
+let qpd = max(qzpd, qlpd)
+
+echo "decide_zero_ns = $&decide_zero"
+echo "decide_225_ns = $&decide_low"
+echo "preamp_delay_ns = $&preamp_zero"
+echo "preamp_delay_225_ns = $&preamp_low"
+echo "preamp_gain = $&gain_zero"
+echo "preamp_gain_225 = $&gain_low"
+echo "kickback_cm_mv = $&kick_cm_mv"
+echo "kickback_diff_mv = $&kick_diff_mv"
 echo "idd_ua = $&idd"
+echo "pd_na = $&ipd_na"
 echo "q_pd = $&qpd"
 .endc
 .end

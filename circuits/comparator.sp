@@ -1,29 +1,46 @@
-* comparator StrongARM with reference pair
+* comparator preamplifier and StrongARM
 .subckt comparator inp inn refp refn clk ibn q pd vdd vss
 
 * power-down inverter
 xm1 pdn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm2 pdn pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
+* preamplifier loads
+xr1 vdd pop vss rppd w=0.5u l=77u ; 40 kohm, gain about 3 at 5 uA a pair
+xr2 vdd pon vss rppd w=0.5u l=77u
+
+* upper pair, V2+ against refp
+* Each pair compares one side of V2 with its own tap, so both sit near balance at the
+* threshold. Wide long devices keep Vgs near 0.32 V at slow, so that the pair on the
+* 0.49 V tap leaves its tail 0.15 V.
+xm40 pon inp sa vss sg13_lv_nmos w=8u l=1u ng=1 ; 8 um2, about 1.4 mV sigma each
+xm41 pop refp sa vss sg13_lv_nmos w=8u l=1u ng=1
+xm42 sa pdn ta vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length, cuts the tail leakage in PD
+xm43 ta ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA, one finger of the bias diode
+
+* lower pair, refn against V2-
+xm44 pon refn sb vss sg13_lv_nmos w=8u l=1u ng=1
+xm45 pop inn sb vss sg13_lv_nmos w=8u l=1u ng=1
+xm46 sb pdn tb vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm47 tb ibn vss vss sg13_lv_nmos w=2u l=1u ng=1
+
 * gate clock with pd
 xm3 clkn clk gate1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm4 gate1 pdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm5 clkn clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xm6 clkn pdn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm7 clki clkn vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; drives tail and reset gates, about 25 fF
+xm7 clki clkn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm8 clki clkn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * tail switch
-xm9 tail clki vss vss sg13_lv_nmos w=6u l=0.13u ng=2  ; minimum length, off in reset and PD
+xm9 tail clki vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum length, off in reset and PD
 
-* signal and reference pairs
-xm10 xa inp tail vss sg13_lv_nmos w=4u l=0.5u ng=1  ; 2 um2, 2.8 mV sigma each
-xm11 xa refn tail vss sg13_lv_nmos w=4u l=0.5u ng=1
-xm12 xb inn tail vss sg13_lv_nmos w=4u l=0.5u ng=1
-xm13 xb refp tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+* latch input pair, pop wins on the xa side
+xm10 xa pop tail vss sg13_lv_nmos w=2u l=0.5u ng=1
+xm12 xb pon tail vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cross-coupled latch
-xm14 outa outb xa vss sg13_lv_nmos w=2u l=0.3u ng=1  ; long for matching, 5 mV sigma before gain
+xm14 outa outb xa vss sg13_lv_nmos w=2u l=0.3u ng=1
 xm15 outb outa xb vss sg13_lv_nmos w=2u l=0.3u ng=1
 xm16 outa outb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
 xm17 outb outa vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1

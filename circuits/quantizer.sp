@@ -116,7 +116,7 @@ xm25 dout pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd vss ladder
 
 * preamplifier bias reference
-xmbias ibq ibq vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmbias ibq ibq vss vss sg13_lv_nmos w=4u l=1u ng=2 ; two fingers, each the size of a preamplifier tail
 
 * comparators, threshold (k-3) x 75 mV
 xcomparator0 inp inn tap5 tap11 ckc ibq q0 pd vdd vss comparator
