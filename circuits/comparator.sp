@@ -6,8 +6,8 @@ xm1 pdn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm2 pdn pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * preamplifier loads
-xr1 vdd pop vss rppd w=0.5u l=77u ; 40 kohm, gain about 3 at 5 uA a pair
-xr2 vdd pon vss rppd w=0.5u l=77u
+xr1 vdd pop vss rppd w=0.5u l=96u ; 50 kohm, gain about 2.6 at 5 uA a pair
+xr2 vdd pon vss rppd w=0.5u l=96u
 
 * upper pair, V2+ against refp
 * Each pair compares one side of V2 with its own tap, so both sit near balance at the
@@ -30,7 +30,7 @@ xm4 gate1 pdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm5 clkn clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xm6 clkn pdn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xm7 clki clkn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm8 clki clkn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+xm8 clki clkn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; narrow, it leaks in PD
 
 * tail switch
 xm9 tail clki vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; minimum length, off in reset and PD
@@ -40,10 +40,10 @@ xm10 xa pop tail vss sg13_lv_nmos w=2u l=0.5u ng=1
 xm12 xb pon tail vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cross-coupled latch
-xm14 outa outb xa vss sg13_lv_nmos w=2u l=0.3u ng=1
-xm15 outb outa xb vss sg13_lv_nmos w=2u l=0.3u ng=1
-xm16 outa outb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
-xm17 outb outa vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
+xm14 outa outb xa vss sg13_lv_nmos w=3u l=0.4u ng=1
+xm15 outb outa xb vss sg13_lv_nmos w=3u l=0.4u ng=1
+xm16 outa outb vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
+xm17 outb outa vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
 
 * reset switches
 xm18 outa clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -74,4 +74,9 @@ xm28 reset2 pdn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm29 qb setb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm30 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xm31 qb pdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* stack clears
+* While a set or reset input holds its stack open, the stack's inner node is tied low.
+xm48 set1 bufa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm49 reset1 bufb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends comparator

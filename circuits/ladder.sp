@@ -12,7 +12,7 @@ xm3 r0 pdn vrefn vss sg13_lv_nmos w=10u l=0.13u ng=4  ; wide, Ron only trims the
 
 * segments, 2 um wide, about 935 ohm each
 xr1 r0 r1 vss rppd w=2u l=7u
-xr2 r1 r2 vss rppd w=2u l=7u
+xr2 r1 r2 vss rppd w=2u l=6.025u ; short by the switch's typical Ron, 126 ohm, so the taps sit on design
 xr3 r2 r3 vss rppd w=2u l=7u
 xr4 r3 r4 vss rppd w=2u l=7u
 xr5 r4 r5 vss rppd w=2u l=7u
@@ -29,12 +29,12 @@ xr15 r14 r15 vss rppd w=2u l=7u
 xr16 r15 vrefp vss rppd w=2u l=7u
 
 * tap decoupling
-* Each tap carries 2 pF against the comparators' kickback (a few fC a decision).
-xc5 r5 vss cap_cmim w=36.5u l=36.5u
-xc6 r6 vss cap_cmim w=36.5u l=36.5u
-xc7 r7 vss cap_cmim w=36.5u l=36.5u
-xc8 r8 vss cap_cmim w=36.5u l=36.5u
-xc9 r9 vss cap_cmim w=36.5u l=36.5u
-xc10 r10 vss cap_cmim w=36.5u l=36.5u
-xc11 r11 vss cap_cmim w=36.5u l=36.5u
+* Kickback reaches the taps only through the preamplifier pairs, so 0.5 pF a tap is enough.
+xc5 r5 vss cap_cmim w=18.3u l=18.3u
+xc6 r6 vss cap_cmim w=18.3u l=18.3u
+xc7 r7 vss cap_cmim w=18.3u l=18.3u
+xc8 r8 vss cap_cmim w=18.3u l=18.3u
+xc9 r9 vss cap_cmim w=18.3u l=18.3u
+xc10 r10 vss cap_cmim w=18.3u l=18.3u
+xc11 r11 vss cap_cmim w=18.3u l=18.3u
 .ends ladder

@@ -68,47 +68,59 @@ xm20 sa ckn qn vddg sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .subckt quantizer_driver q qn gpp gnp gpn gnn dout pd pdn vddg vdd vss
 
-* p-side buffer
-xm1 pa q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm2 pa q vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
-xm3 pb pa vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm4 pb pa vddg vddg sg13_lv_pmos w=2u l=0.13u ng=1
-
-* p-side PMOS gate, NAND on the main supply
-* A gated-supply PMOS would back-feed vddg from the line clamped to vdd, so the last
-* stage of gpp and gpn sits on vdd and its pdn PMOS is the clamp.
-xm5 gpp pb pstack vss sg13_lv_nmos w=2u l=0.13u ng=1  ; 45 fF line, rises fast and falls slower
-xm6 pstack pdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm7 gpp pb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xm8 gpp pdn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* p-side NMOS gate
-xm9 gnp pb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; 45 fF line, falls fast and rises slower
-xm10 gnp pb vddg vddg sg13_lv_pmos w=2u l=0.13u ng=1
-xm11 gnp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* n-side buffer
-xm12 na qn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm13 na qn vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
-xm14 nb na vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm15 nb na vddg vddg sg13_lv_pmos w=2u l=0.13u ng=1
-
-* n-side PMOS gate, NAND on the main supply
-xm16 gpn nb nstack vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm17 nstack pdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm18 gpn nb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xm19 gpn pdn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-
-* n-side NMOS gate
-xm20 gnn nb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xm21 gnn nb vddg vddg sg13_lv_pmos w=2u l=0.13u ng=1
-xm22 gnn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* p and n sides, each break before make
+xside_p q gpp gnp pd pdn vddg vdd vss quantizer_side
+xside_n qn gpn gnn pd pdn vddg vdd vss quantizer_side
 
 * thermometer output
-xm23 dout nb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm24 dout nb vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
-xm25 dout pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm1 na q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2 na q vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
+xm3 dout na vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm4 dout na vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
+xm5 dout pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends quantizer_driver
+
+.subckt quantizer_side x gp gn pd pdn vddg vdd vss
+
+* input buffer
+xm1 xa x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm2 xa x vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
+xm3 xb xa vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xm4 xb xa vddg vddg sg13_lv_pmos w=3u l=0.13u ng=1
+
+* PMOS switch gate, NAND3 on the main supply
+* gp falls only once gn is below the sense threshold, and pdn holds it at vdd in PD. A
+* gated-supply PMOS would back-feed vddg from the clamped line, so this stage sits on vdd.
+xm5 gp xb stack1 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm6 stack1 gnlow stack2 vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm7 stack2 pdn vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm8 gp xb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; breaks the PMOS switch, one stage after x
+xm9 gp gnlow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm10 gp pdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+* NMOS switch gate, NOR2 on the gated supply
+* gn rises only once gp is above the sense threshold, and pd clamps it low in PD.
+xm11 gn xb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ; breaks the NMOS switch, one stage after x
+xm12 gn gplow vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm13 gn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm14 gn xb stack3 vddg sg13_lv_pmos w=8u l=0.13u ng=2
+xm15 stack3 gplow vddg vddg sg13_lv_pmos w=8u l=0.13u ng=2
+
+* stack clears
+* While xb holds the output-side device of either stack off, its inner node is tied to
+* that stack's rail, so no node is left to leakage alone (the slow-corner transient
+* stalled on these nodes).
+xm20 stack1 xa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm21 stack3 xa vddg vddg sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* line sense, thresholds skewed toward the off side of each switch
+* gplow falls only above about 0.7 V on gp, where the PMOS switch on vrefp is off, and
+* gnlow rises only below about 0.45 V on gn, where the NMOS switch on vrefn is off.
+xm16 gplow gp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm17 gplow gp vddg vddg sg13_lv_pmos w=2u l=0.13u ng=1
+xm18 gnlow gn vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xm19 gnlow gn vddg vddg sg13_lv_pmos w=0.3u l=0.13u ng=1
+.ends quantizer_side
 
 .subckt quantizer_front inp inn vrefp vrefn vcm ckc ibq pd q0 q1 q2 q3 q4 q5 q6 vdd vss
 
@@ -156,4 +168,34 @@ xdriver3 ff3 ffn3 gpp3 gnp3 gpn3 gnn3 d3 pd pdn vddg vdd vss quantizer_driver
 xdriver4 ff4 ffn4 gpp4 gnp4 gpn4 gnn4 d4 pd pdn vddg vdd vss quantizer_driver
 xdriver5 ff5 ffn5 gpp5 gnp5 gpn5 gnn5 d5 pd pdn vddg vdd vss quantizer_driver
 xdriver6 ff6 ffn6 gpp6 gnp6 gpn6 gnn6 d6 pd pdn vddg vdd vss quantizer_driver
+
+* estimated wiring of the gate lines, each running to one DAC1 and one DAC2 unit
+xcwgpp0 gpp0 vss cparasitic c=60f
+xcwgpp1 gpp1 vss cparasitic c=60f
+xcwgpp2 gpp2 vss cparasitic c=60f
+xcwgpp3 gpp3 vss cparasitic c=60f
+xcwgpp4 gpp4 vss cparasitic c=60f
+xcwgpp5 gpp5 vss cparasitic c=60f
+xcwgpp6 gpp6 vss cparasitic c=60f
+xcwgnp0 gnp0 vss cparasitic c=60f
+xcwgnp1 gnp1 vss cparasitic c=60f
+xcwgnp2 gnp2 vss cparasitic c=60f
+xcwgnp3 gnp3 vss cparasitic c=60f
+xcwgnp4 gnp4 vss cparasitic c=60f
+xcwgnp5 gnp5 vss cparasitic c=60f
+xcwgnp6 gnp6 vss cparasitic c=60f
+xcwgpn0 gpn0 vss cparasitic c=60f
+xcwgpn1 gpn1 vss cparasitic c=60f
+xcwgpn2 gpn2 vss cparasitic c=60f
+xcwgpn3 gpn3 vss cparasitic c=60f
+xcwgpn4 gpn4 vss cparasitic c=60f
+xcwgpn5 gpn5 vss cparasitic c=60f
+xcwgpn6 gpn6 vss cparasitic c=60f
+xcwgnn0 gnn0 vss cparasitic c=60f
+xcwgnn1 gnn1 vss cparasitic c=60f
+xcwgnn2 gnn2 vss cparasitic c=60f
+xcwgnn3 gnn3 vss cparasitic c=60f
+xcwgnn4 gnn4 vss cparasitic c=60f
+xcwgnn5 gnn5 vss cparasitic c=60f
+xcwgnn6 gnn6 vss cparasitic c=60f
 .ends quantizer
