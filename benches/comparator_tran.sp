@@ -9,8 +9,8 @@ rrefp refpsrc vrefp 2
 vrefnsrc refnsrc 0 {vrefn}
 rrefn refnsrc vrefn 2
 
-* clock, six rising edges from 25 ns, then held low
-vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 9.9n 20n 6)
+* clock, seven rising edges from 25 ns, then held low
+vclk clksrc 0 pulse(0 {vdd} 25n 100p 100p 9.9n 20n 7)
 rclk clksrc clk 50
 
 * differential input about the ladder's middle tap, one value a clock
@@ -19,7 +19,9 @@ rclk clksrc clk 50
 * clock low, for the preamplifier delay.
 bsigp sigp 0 v = v(vcm) + 0.5*v(drive)
 bsign sign 0 v = v(vcm) - 0.5*v(drive)
-vdrive drive 0 pwl(0 1m 37n 1m 37.2n -1m 57n -1m 57.2n 1m 77n 1m 77.2n -222m 97n -222m 97.2n -228m
+* The first clock sets a known state, and every later decision toggles the comparator
+* under test.
+vdrive drive 0 pwl(0 -20m 37n -20m 37.2n 1m 57n 1m 57.2n -1m 77n -1m 77.2n 1m 97n 1m 97.2n -228m
 + 117n -228m 117.2n -222m 160n -222m 160.1n -260m 175n 40m)
 rzp sigp inzp 4.9k
 rzn sign inzn 4.9k
@@ -56,36 +58,46 @@ run
 meas tran vhigh find v(vdd) at=20n
 let half = vhigh/2
 
-* decision times and values, one comparator a clock
-meas tran tc0 when v(clk)=half rise=1
-meas tran tc1 when v(clk)=half rise=2
-meas tran tc2 when v(clk)=half rise=3
-meas tran tc3 when v(clk)=half rise=4
-meas tran tc4 when v(clk)=half rise=5
-meas tran tc5 when v(clk)=half rise=6
-meas tran tq0 when v(qz)=half rise=1 td=25n
-meas tran tq1 when v(qz)=half fall=1 td=45n
-meas tran tq2 when v(qz)=half rise=1 td=65n
-meas tran tq3 when v(qz)=half fall=1 td=85n
-meas tran tq4 when v(ql)=half fall=1 td=105n
-meas tran tq5 when v(ql)=half rise=1 td=125n
-let delay = vector(6)
-let delay[0] = tq0 - tc0
-let delay[1] = tq1 - tc1
-let delay[2] = tq2 - tc2
-let delay[3] = tq3 - tc3
-let delay[4] = tq4 - tc4
-let delay[5] = tq5 - tc5
-
-* reject a decision outside its own clock phase
+* decision times and values
+let expected = vector(7)
+let expected[0] = 0
+let expected[1] = 1
+let expected[2] = 0
+let expected[3] = 1
+let expected[4] = 0
+let expected[5] = 1
+let wrong = 0
+let delay = vector(7) * 0
 let k = 0
-while k < 6
-  if delay[k] < 0 or delay[k] > 10n
-    let delay[k] = 99n
+let edge = 25n
+while k < 7
+  meas tran tc when v(clk)=half rise=1 td=$&edge
+  let before = edge - 1n
+  let read = edge + 10n
+  if k < 4
+    meas tran qbefore find v(qz) at=$&before
+    meas tran qafter find v(qz) at=$&read
+    meas tran tq when v(qz)=half cross=1 td=$&edge
+  else
+    meas tran qbefore find v(ql) at=$&before
+    meas tran qafter find v(ql) at=$&read
+    meas tran tq when v(ql)=half cross=1 td=$&edge
+  end
+  if k < 6
+    if (qafter > half) ne (expected[k] > 0.5)
+      let wrong = wrong + 1
+    end
+  end
+  if k > 0 and k < 6
+    let delay[k] = tq - tc
+    if delay[k] < 0 or delay[k] > 10n
+      let delay[k] = 99n
+    end
   end
   let k = k + 1
+  let edge = edge + 20n
 end
-let decide_zero = 1e9 * max(max(delay[0], delay[1]), max(delay[2], delay[3]))
+let decide_zero = 1e9 * max(max(delay[1], delay[2]), delay[3])
 let decide_low = 1e9 * max(delay[4], delay[5])
 
 * preamplifier delay on the 20 mV/ns ramp, input pins against preamplifier outputs
@@ -117,7 +129,7 @@ let kick_cm = 0
 let kick_diff = 0
 let k = 0
 let edge = 25n
-while k < 6
+while k < 7
   let before = edge - 0.2n
   let after = edge + 4n
   meas tran cz0 find cmz at=$&before
@@ -137,15 +149,14 @@ end
 let kick_cm_mv = 1e3 * kick_cm
 let kick_diff_mv = 1e3 * kick_diff
 
-* supply current while clocked, two comparators, bias diode excluded
-meas tran isup avg i(vsup) from=25n to=145n
-meas tran ipd avg i(vsup) from=220n to=240n
+* supply current while clocked, two comparators, bias diode excluded, and q in PD
+meas tran isup avg i(vsup) from=25n to=165n
 let idd = -0.5e6 * isup
-let ipd_na = -1e9 * ipd
 meas tran qzpd find v(qz) at=240n
 meas tran qlpd find v(ql) at=240n
 let qpd = max(qzpd, qlpd)
 
+echo "wrong_decisions = $&wrong"
 echo "decide_zero_ns = $&decide_zero"
 echo "decide_225_ns = $&decide_low"
 echo "preamp_delay_ns = $&preamp_zero"
@@ -155,7 +166,6 @@ echo "preamp_gain_225 = $&gain_low"
 echo "kickback_cm_mv = $&kick_cm_mv"
 echo "kickback_diff_mv = $&kick_diff_mv"
 echo "idd_ua = $&idd"
-echo "pd_na = $&ipd_na"
 echo "q_pd = $&qpd"
 .endc
 .end

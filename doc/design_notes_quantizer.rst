@@ -1,0 +1,95 @@
+Quantizer design notes
+======================
+
+Kickback moved the outer thresholds
+-----------------------------------
+
+The first quantizer drove seven StrongARM comparators straight from V2. In
+the running loop every threshold except zero sat about 2.5 times too far out,
+so the quantizer's gain was near 0.4 and V2 swung to 0.70 V.
+
+Cause: when the comparators start to decide, their tails fall within 0.25 ns
+and the input devices draw a few fC each from V2. OTA2 cannot supply that
+charge so fast, so V2's common mode dipped by about 0.1 V while the ladder
+taps, on 2 pF each, held. The signal pair lost transconductance against the
+reference pair, which moved every threshold outward.
+
+Fix: a static preamplifier in front of each latch. One NMOS pair compares
+V2+ with the upper tap and the other compares the lower tap with V2-, and
+both sum into 50 kohm rppd loads (pop, pon). Each pair sits near balance at
+its threshold, so a common-mode step on V2 cancels between the pairs and
+moves a threshold only through the difference of their transconductances.
+Each pair has a 5 uA tail mirrored from ibn with a minimum-length switch
+between the pair and the tail, so the long tail cannot leak in PD. The input
+devices are 8 um by 1 um: in this kit the threshold voltage falls with
+length, so at the slow corner the pair on the 0.49 V tap keeps its tail
+about 0.17 V above ground.
+
+The latch's kickback now lands on pop and pon, and reaches V2 only through the
+preamplifier's gate-drain capacitance. With the tap kickback this small, the
+tap decoupling is reduced from 2 pF to 0.5 pF.
+
+The preamplifier tails ran 20% low
+----------------------------------
+
+The first tails (2 um by 1 um, one finger) mirrored a 4 um by 1 um diode of
+one finger and carried 3.4 to 4.1 uA instead of 5 uA.
+
+Cause: the narrow tail and the wide diode differ in their width effect, and
+the tails sit at a lower drain voltage than the diode, where the 1 um device
+loses current to drain-induced barrier lowering.
+
+Fix: the bias diode xmbias is drawn as two 2 um fingers, each the size of
+one tail. At the slow corner the tail on the low tap now carries 4.2 uA and
+the one on the high tap 4.6 uA.
+
+The ladder switch compressed every threshold
+--------------------------------------------
+
+With the preamplifier in place, the dc threshold of the -225 mV comparator
+read -222.3 mV at the slow corner and -223.1 mV at typical, exactly the
+ladder's own tap difference.
+
+Cause: the power-down switch at the bottom of the string has about 126 ohm
+at typical and 185 ohm at the slow corner. It keeps the ratio between the
+thresholds but takes 0.8% to 1.2% of the reference span from all of them.
+
+Fix: the second segment is shortened by the switch's typical Ron (l = 6.025
+um instead of 7 um). The span tap5 to tap11 then reads 224.2, 225.0 and
+225.2 mV at the slow, typical and fast corners.
+
+The DAC drivers made before they broke
+--------------------------------------
+
+The first drivers relied on sizing alone: gnp crossed 0.6 V about 90 ps
+before gpp, so VREFP and VREFN were briefly shorted through a unit's PMOS
+and NMOS switches.
+
+Fix: each side of a driver gates one line by the state of the other. The
+PMOS gate line (NAND3 on VDD) falls only once an inverter that senses the
+NMOS gate line reads it below about 0.45 V, and the NMOS gate line (NOR2 on
+the gated supply) rises only once a second inverter reads the PMOS gate line
+above about 0.7 V. Both sense thresholds are skewed toward the side where the
+switch on its reference is already off. Each line's breaking edge follows
+the flip-flop one stage after its buffer, and the making edge follows three
+stages later.
+
+The slow-corner transient stalled at a rising clock edge
+--------------------------------------------------------
+
+The quantizer bench at the slow corner stopped at 1.505 us, 0.3 ns after a
+rising clock edge, with a timestep too small at node vdd. The stop was
+deterministic, and it matched the stop of the first whole-modulator run.
+
+At the stop, the inner nodes of six drivers' NAND3 stacks were at -0.17 to
+-0.22 V, and the inner nodes of the SR latch stacks had gone to -0.27 V
+earlier in the run. Each was an inner stack node with both neighbours off,
+left to junction leakage, which at -40 C is well below a femtoampere. The
+same deck with 1 Gohm from each such node to ground ran to the end.
+
+Fix: every inner stack node that could float in normal operation gets a
+clear. While the input of a stack's output-side device holds that device
+off, a 0.3 um device gated by the complement of that input ties the inner
+node to the stack's rail. This cannot open a logic path, because the
+output-side device is off whenever the clear is on. The quantizer bench then
+ran at all three corners with no shunt on any node.
