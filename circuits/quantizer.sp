@@ -6,9 +6,13 @@
 xm1 pdn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm2 pdn pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* supply header and decoupling
+* supply header, decoupling and clamp
+* The clamp empties the gated supply in PD. Left to leakage, vddg and everything on it
+* has no defined level, and the power-down operating point at the fast corner did not
+* converge.
 xm3 vddg pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ; wide for the gate-line charging peaks
 xc1 vddg vss cap_cmim w=36.5u l=36.5u  ; 2 pF
+xm9 vddg pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * delayed reset release
 * The flip-flop reset is released through a slow edge, so the gated supply is up before

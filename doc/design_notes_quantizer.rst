@@ -93,3 +93,23 @@ off, a 0.3 um device gated by the complement of that input ties the inner
 node to the stack's rail. This cannot open a logic path, because the
 output-side device is off whenever the clear is on. The quantizer bench then
 ran at all three corners with no shunt on any node.
+
+A tighter reltol (1e-4 instead of 1e-3) also ran the unchanged deck through,
+in 1.6 times the CPU time. It changes the numerics rather than the circuit, so
+the clears stay and the bench keeps reltol at 1e-3.
+
+The power-down operating point did not converge
+-----------------------------------------------
+
+With the clears in place, the pd bench at the fast corner sat in gmin
+stepping for more than ten minutes, where it had taken 13 s before.
+
+Cause: in PD the header opens and the gated supply vddg floats. Its level,
+and with it every node of the flip-flops, drivers and clock buffer, is set
+only by the balance of leakage currents, and the solver found no point. The
+order of the devices in one stack was enough to decide whether it converged.
+
+Fix: a minimum-length NMOS gated by PD empties vddg. Every gated node then has
+a defined level in PD, the pd bench runs in 18 s again, and the
+quantizer's power-down current at the fast corner reads 0.487 uA (0.502 uA
+before the preamplifiers, clears and clamp).
