@@ -97,7 +97,7 @@ def deck(env):
 
     # The servo senses V2 without loading it and drives the integrator's input through
     # 50 ohm a side. It stands in for integrator 1 and keeps OTA2's offset from
-    # integrating V2 away, while V2 follows the target ramp about 11 mV behind.
+    # integrating V2 away. V2 follows the target ramp about 8 mV behind at typical.
     lines += [
         "",
         "* V2 target and servo",
@@ -114,7 +114,7 @@ def deck(env):
         "",
         "* bias, integrator 2 and the quantizer",
         "xbias ibias ib1 ib2 ib3 pd vdd 0 bias",
-        "xib1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=1u ng=1",
+        "xib1 ib1 ib1 0 0 sg13_lv_nmos w=4u l=1u ng=1",  # OTA1's bias diode
         "xint2 v1p v1n v2p v2n vrefp vrefn vcm " + " ".join(f"{gate}_int" for gate in GATES)
         + " trim2_0 trim2_1 trim2_2 trim2_3 ib2 pd vdd 0 integrator2",
         "xquant v2p v2n vrefp_quant vrefn_quant vcm clk ib3 pd " + " ".join(OUTPUTS) + " " + " ".join(GATES)
@@ -148,8 +148,7 @@ def deck(env):
     lines += [
         "",
         ".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(f"i({source})" for source in SUPPLIES),
-        # Device loads dominate the run time: relax reltol to ngspice's default,
-        # which holds node voltages to well under 1 mV.
+        # Device loads dominate the run time, so reltol is relaxed to ngspice's default
         ".options reltol=1e-3",
         f".tran 2n {stop:.4e}",
         ".control",

@@ -6,14 +6,14 @@ xm1 pdn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm2 pdn pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * preamplifier loads
-xr1 vdd pop vss rppd w=0.5u l=96u ; 50 kohm, gain about 2.6 at 5 uA a pair
+xr1 vdd pop vss rppd w=0.5u l=96u ; 50 kohm, gain 2 to 3 at 5 uA a pair
 xr2 vdd pon vss rppd w=0.5u l=96u
 
 * upper pair, V2+ against refp
 * Each pair compares one side of V2 with its own tap, so both sit near balance at the
 * threshold. Wide long devices keep Vgs near 0.32 V at slow, so that the pair on the
-* 0.49 V tap leaves its tail 0.15 V.
-xm40 pon inp sa vss sg13_lv_nmos w=8u l=1u ng=1 ; 8 um2, about 1.4 mV sigma each
+* 0.49 V tap leaves its tail about 0.17 V.
+xm40 pon inp sa vss sg13_lv_nmos w=8u l=1u ng=1 ; 8 um2 each for matching
 xm41 pop refp sa vss sg13_lv_nmos w=8u l=1u ng=1
 xm42 sa pdn ta vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length, cuts the tail leakage in PD
 xm43 ta ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA, one finger of the bias diode

@@ -113,3 +113,18 @@ Fix: a minimum-length NMOS gated by PD empties vddg. Every gated node then has
 a defined level in PD, the pd bench runs in 18 s again, and the
 quantizer's power-down current at the fast corner reads 0.487 uA (0.502 uA
 before the preamplifiers, clears and clamp).
+
+The comparator benches took many minutes
+----------------------------------------
+
+The first comparator offset deck, 21 comparators over 62 clocks, ran for more
+than ten minutes.
+
+Cause: ngspice limits its internal step to the print step of the .tran line
+when no maximum step is given. A 20 ps print step forced about 50 points a
+nanosecond through the quiet part of every clock, and the device loads of
+about 1000 PSP instances cost about 10 ms an iteration.
+
+Fix: the offset and quantizer benches give a print step of 1 and 2 ns and leave the edges
+to the truncation-error control. The 41-clock offset deck now takes about
+2 CPU minutes and the 89-clock quantizer bench 6 to 8.
