@@ -41,7 +41,7 @@ loses current to drain-induced barrier lowering.
 
 Fix: the bias diode xmbias is drawn as two 2 um fingers, each the size of
 one tail. At the slow corner the tail on the low tap now carries 4.2 uA and
-the one on the high tap 4.6 uA.
+the one on the high tap about 4.8 uA.
 
 The ladder switch compressed every threshold
 --------------------------------------------
@@ -127,4 +127,4 @@ about 1000 PSP instances cost about 10 ms an iteration.
 
 Fix: the offset and quantizer benches give a print step of 1 and 2 ns and leave the edges
 to the truncation-error control. The 41-clock offset deck now takes about
-2 CPU minutes and the 89-clock quantizer bench 6 to 8.
+2 CPU minutes and the 89-clock quantizer bench 5 to 11, by corner and machine load.
