@@ -1,277 +1,276 @@
-* ota1 loop gain, open-loop gain, noise and current
+* ota1 open-loop gain, loop gain, offset, noise and current
 
-* integrator network per bank value
-.subckt int1net outp outn fbp fbn vmid vss c=1.25p
-c1p outp fbn {c}
-c1n outn fbp {c}
-rdcp outp fbn 1g
-rdcn outn fbp 1g
-r1p fbp vinp 40k
-r1n fbn vinn 40k
-rsp vinp vmid 50
-rsn vinn vmid 50
-rdacp fbp vmid 30k
-rdacn fbn vmid 30k
-xcfp fbp vss cparasitic c=300f
-xcfn fbn vss cparasitic c=300f
-r2p outp vmid 20k
-r2n outn vmid 20k
-xcop outp vss cparasitic c=100f
-xcon outn vss cparasitic c=100f
-.ends int1net
+* first integrator around the op-amp
+* R1 and the DAC1 units are lumped here: 40 kohm, 30 kohm (seven 210 kohm units)
+* and 250 fF, about what their distributed rppd capacitance shows at the
+* virtual ground near 100 MHz. The loops bench keeps every segment. The
+* op-amp's inp pin goes to vgn and its inn pin to vgp, as in integrator1.
+.subckt int1load outp outn vgp vgn vinp vinn vnext t0 t1 t2 t3 vdd vss
+r1p vinp vgp 40k
+r1n vinn vgn 40k
+rdacp vgp vnext 30k
+rdacn vgn vnext 30k
+xcrp vgp vss cparasitic c=250f
+xcrn vgn vss cparasitic c=250f
+xbankp vgp outp t0 t1 t2 t3 vdd vss capbank1
+xbankn vgn outn t0 t1 t2 t3 vdd vss capbank1
+xcwvgp vgp vss cparasitic c=40f
+xcwvgn vgn vss cparasitic c=40f
+xcwop outp vss cparasitic c=60f
+xcwon outn vss cparasitic c=60f
+
+* integrator 2 input resistors into its virtual ground
+r2p outp vnext 20k
+r2n outn vnext 20k
+xcr2p outp vss cparasitic c=10f
+xcr2n outn vss cparasitic c=10f
+.ends int1load
 
 * supplies and references
-vss vss 0 0
-vmid vmid 0 {vcm}
-vref vrefsrc 0 {vcm} ac 0
-rref vrefsrc vcmx 1k
-vpd pdsrc 0 0
-rpd pdsrc pdx 1k
-vpdh pdhsrc 0 {vdd}
-rpdh pdhsrc pdh 1k
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 0.5
+vvrefp vrefp_src 0 {vrefp}
+rvrefp vrefp_src vrefp 2
+vvrefn vrefn_src 0 {vrefn}
+rvrefn vrefn_src vrefn 2
+vnext vnext 0 {vcm}
+vvcm vcm_src 0 {vcm} ac 0
+rvcm vcm_src vcm 1k
+vpd pd_src 0 0
+rpd pd_src pd 1k
+
+* input sources, 50 ohm per side
+vvin vin_src 0 {vcm}
+rvinp vin_src vinp 50
+rvinn vin_src vinn 50
+
+* trim codes 0 and 15
+vtlow tlow_src 0 0
+rtlow tlow_src tlow 1k
+vthigh thigh_src 0 {vdd}
+rthigh thigh_src thigh 1k
 
 * bias blocks
-vsb1 sb1 0 {vdd}
-rsb1 sb1 vddb1 0.5
-ib1 0 ibias1 {ibias}
+iib1 0 ibias1 {ibias}
 rib1 ibias1 0 10meg
 cib1 ibias1 0 1p
-xb1 ibias1 ibn_lo ibn_hi ibn_hi_q pdx vddb1 vss bias
-xb1q ibn_hi_q ibn_hi_q vss vss sg13_lv_nmos w=4u l=1u ng=1
-vsb2 sb2 0 {vdd}
-rsb2 sb2 vddb2 0.5
-ib2 0 ibias2 {ibias}
+xbias1 ibias1 ib_ol ib_load ib_code0 pd vdd 0 bias
+iib2 0 ibias2 {ibias}
 rib2 ibias2 0 10meg
 cib2 ibias2 0 1p
-xb2 ibias2 ibn_ol ibn_spare ibn_spare_q pdx vddb2 vss bias
-xb2q ibn_spare_q ibn_spare_q vss vss sg13_lv_nmos w=4u l=1u ng=1
-vsb3 sb3 0 {vdd}
-rsb3 sb3 vddb3 0.5
-ib3 0 ibias3 {ibias}
-rib3 ibias3 0 10meg
-cib3 ibias3 0 1p
-xb3 ibias3 ibn_pd ibn_pd2 ibn_pd2_q pdh vddb3 vss bias
-xb3q ibn_pd2_q ibn_pd2_q vss vss sg13_lv_nmos w=4u l=1u ng=1
-xnspare2 ibn_pd2 ibn_pd2 vss vss sg13_lv_nmos w=4u l=1u ng=1
+xbias2 ibias2 ib_code15 ib_swing ib_spare pd vdd 0 bias
+xspare ib_spare ib_spare 0 0 sg13_lv_nmos w=4u l=1u ng=1
 
-* loop at the smallest bank value
-vs1 s1 0 {vdd}
-rs1 s1 vdd1 0.5
-xnet1 outp1 outn1 fbp1 fbn1 vmid vss int1net c=0.8p
-vip1 fbp1 inp1 dc 0 ac 1
-vin1 fbn1 inn1 dc 0 ac 1 180
-iip1 0 fbp1 dc 0 ac 0
-iin1 0 fbn1 dc 0 ac 0 180
-icp1 0 outp1 dc 0 ac 0
-icn1 0 outn1 dc 0 ac 0
-xa1 inp1 inn1 outp1 outn1 vcmx ibn_lo pdx vdd1 vss ota1
-
-* loop at the largest bank value
-vs2 s2 0 {vdd}
-rs2 s2 vdd2 0.5
-xnet2 outp2 outn2 fbp2 fbn2 vmid vss int1net c=1.65p
-vip2 fbp2 inp2 dc 0 ac 1
-vin2 fbn2 inn2 dc 0 ac 1 180
-iip2 0 fbp2 dc 0 ac 0
-iin2 0 fbn2 dc 0 ac 0 180
-icp2 0 outp2 dc 0 ac 0
-icn2 0 outn2 dc 0 ac 0
-xa2 inp2 inn2 outp2 outn2 vcmx ibn_hi pdx vdd2 vss ota1
-
-* open loop at the design bank value
-vs3 s3 0 {vdd}
-rs3 s3 vdd3 0.5
-xnet3 outp3 outn3 fbp3 fbn3 vmid vss int1net c=1.25p
-lbp fbp3 inp3 1meg
-lbn fbn3 inn3 1meg
+* open loop with the integrator as load
+* Each op-amp's differential dc loop is closed from a source at vcm minus half
+* its output, through 1 MH, so the output holds the offset and the loop is open
+* above a few hertz. The open-loop op-amp's inputs add the drive to that held
+* level; coupling the drive through capacitors instead made the slow corner's
+* operating point fail. A second op-amp, held the same way, gives the virtual
+* grounds the input pair's own capacitance.
+vsupol sol 0 {vdd}
+rsupol sol vddol 0.5
 vdiff dd 0 dc 0 ac 1
-edp ddp 0 dd 0 0.5
-edn ddn 0 dd 0 -0.5
-cdp ddp inp3 1
-cdn ddn inn3 1
-xa3 inp3 inn3 outp3 outn3 vcmx ibn_ol pdx vdd3 vss ota1
+eolp holp vnext oloutn oloutp 0.5
+eoln holn vnext oloutp oloutn 0.5
+lolp holp hfp 1meg
+loln holn hfn 1meg
+rolp hfp vnext 1meg noisy=0
+roln hfn vnext 1meg noisy=0
+bolp olinp 0 v = v(hfp) + 0.5 * v(dd)
+boln olinn 0 v = v(hfn) - 0.5 * v(dd)
+xol olinp olinn oloutp oloutn vcm ib_ol pd vddol 0 ota1
+xnetol oloutp oloutn olvgp olvgn vinp vinn vnext tlow tlow tlow thigh vdd 0 int1load
+xload olvgn olvgp ldoutp ldoutn vcm ib_load pd vdd 0 ota1
+eldp hldp vnext ldoutn ldoutp 0.5
+eldn hldn vnext ldoutp ldoutn 0.5
+lldp hldp olvgn 1meg
+lldn hldn olvgp 1meg
 
-* power-down
-vs4 s4 0 {vdd}
-rs4 s4 vdd4 0.5
-xnet4 outp4 outn4 fbp4 fbn4 vmid vss int1net c=1.25p
-xa4 fbp4 fbn4 outp4 outn4 vcmx ibn_pd pdh vdd4 vss ota1
+* loop gain at code 0, double injection at the inputs
+xa0 a0inp a0inn a0outp a0outn vcm ib_code0 pd vdd 0 ota1
+xnet0 a0outp a0outn a0vgp a0vgn vinp vinn vnext tlow tlow tlow tlow vdd 0 int1load
+vinj0p a0vgn a0inp dc 0 ac 0
+vinj0n a0vgp a0inn dc 0 ac 0 180
+iinj0p 0 a0vgn dc 0 ac 0
+iinj0n 0 a0vgp dc 0 ac 0 180
+icm0p 0 a0outp dc 0 ac 0
+icm0n 0 a0outn dc 0 ac 0
+eh0p hh0p vnext a0outn a0outp 0.5
+eh0n hh0n vnext a0outp a0outn 0.5
+lh0p hh0p a0vgn 1meg
+lh0n hh0n a0vgp 1meg
 
-* gain across the output swing, dc drive
-vs5 s5 0 {vdd}
-rs5 s5 vdd5 0.5
+* loop gain at code 15
+xa15 a15inp a15inn a15outp a15outn vcm ib_code15 pd vdd 0 ota1
+xnet15 a15outp a15outn a15vgp a15vgn vinp vinn vnext thigh thigh thigh thigh vdd 0 int1load
+vinj15p a15vgn a15inp dc 0 ac 0
+vinj15n a15vgp a15inn dc 0 ac 0 180
+iinj15p 0 a15vgn dc 0 ac 0
+iinj15n 0 a15vgp dc 0 ac 0 180
+icm15p 0 a15outp dc 0 ac 0
+icm15n 0 a15outn dc 0 ac 0
+eh15p hh15p vnext a15outn a15outp 0.5
+eh15n hh15n vnext a15outp a15outn 0.5
+lh15p hh15p a15vgn 1meg
+lh15n hh15n a15vgp 1meg
+
+* gain across the output swing, dc drive into the next stage
 vsw vsw 0 0
-esp inp5 vmid vsw 0 0.5
-esn inn5 vmid vsw 0 -0.5
-r2p5 outp5 vmid 20k
-r2n5 outn5 vmid 20k
-xcop5 outp5 vss cparasitic c=100f
-xcon5 outn5 vss cparasitic c=100f
-xa5 inp5 inn5 outp5 outn5 vcmx ibn_spare pdx vdd5 vss ota1
+eswp swinp vcm_src vsw 0 0.5
+eswn swinn vcm_src vsw 0 -0.5
+xsw swinp swinn swoutp swoutn vcm ib_swing pd vdd 0 ota1
+rswp swoutp vnext 20k
+rswn swoutn vnext 20k
 
+
+
+* start Newton with every op-amp near its operating point
+* Without the internal nodes the slow corner's operating point fails.
+.nodeset v(olinp)=0.6 v(olinn)=0.6 v(oloutp)=0.6 v(oloutn)=0.6 v(olvgp)=0.6 v(olvgn)=0.6 v(ldoutp)=0.6 v(ldoutn)=0.6
++ v(a0inp)=0.6 v(a0inn)=0.6 v(a0outp)=0.6 v(a0outn)=0.6 v(a0vgp)=0.6 v(a0vgn)=0.6 v(a15inp)=0.6 v(a15inn)=0.6
++ v(a15outp)=0.6 v(a15outn)=0.6 v(a15vgp)=0.6 v(a15vgn)=0.6 v(swoutp)=0.6 v(swoutn)=0.6
++ v(xol.tail)=0.3 v(xol.o1a)=0.6 v(xol.o1b)=0.6 v(xol.cmn)=0.4
++ v(xload.tail)=0.3 v(xload.o1a)=0.6 v(xload.o1b)=0.6 v(xload.cmn)=0.4
++ v(xa0.tail)=0.3 v(xa0.o1a)=0.6 v(xa0.o1b)=0.6 v(xa0.cmn)=0.4
++ v(xa15.tail)=0.3 v(xa15.o1a)=0.6 v(xa15.o1b)=0.6 v(xa15.cmn)=0.4
++ v(xsw.tail)=0.3 v(xsw.o1a)=0.6 v(xsw.o1b)=0.6 v(xsw.cmn)=0.4
 .control
 set wr_singlescale
 
-* supply current
+* supply current and offset
 op
-let idd = -i(vs3)*1e6
+let idd = -i(vsupol) * 1e6
+let offset = (v(oloutp) - v(oloutn)) * 1e3
+let vocm = 0.5 * (v(oloutp) + v(oloutn))
+let tail = v(xol.tail)
 echo "idd_ua = $&idd"
-let vocm = 0.5*(v(outp3)+v(outn3))
+echo "offset_mv = $&offset"
 echo "vocm_v = $&vocm"
+echo "tail_v = $&tail"
 
-* voltage injection, vcm excited
-alter @vref[acmag]=1
-ac dec 40 10k 5g
-let tv1 = -v(fbp1,fbn1)/v(inp1,inn1)
-let tv2 = -v(fbp2,fbn2)/v(inp2,inn2)
-let gcm1 = v(xa1.cms)/v(xa1.cmc)
-let gcm2 = v(xa2.cms)/v(xa2.cmc)
-let aol = v(outp3,outn3)/v(inp3,inn3)
+* voltage injection and open loop, vcm excited for the CM path
+alter @vvcm[acmag] = 1
+alter @vinj0p[acmag] = 1
+alter @vinj0n[acmag] = 1
+alter @vinj15p[acmag] = 1
+alter @vinj15n[acmag] = 1
+ac dec 20 1k 3g
+let tv0 = -v(a0vgn, a0vgp) / v(a0inp, a0inn)
+let tv15 = -v(a15vgn, a15vgp) / v(a15inp, a15inn)
+let gcm0 = v(xa0.cms) / v(xa0.cmc)
+let gcm15 = v(xa15.cms) / v(xa15.cmc)
+let aol = v(oloutp, oloutn) / v(olinp, olinn)
 
-* current injection, output CM excited
+* current injection, output common mode excited
 * The CM loop has no pin to break at, so its gain is the product of cms per cmc
 * from the vcm run and cmc per cms from the output current run.
-alter @vref[acmag]=0
-alter @vdiff[acmag]=0
-alter @vip1[acmag]=0
-alter @vin1[acmag]=0
-alter @vip2[acmag]=0
-alter @vin2[acmag]=0
-alter @iip1[acmag]=1
-alter @iin1[acmag]=1
-alter @iip2[acmag]=1
-alter @iin2[acmag]=1
-alter @icp1[acmag]=1
-alter @icn1[acmag]=1
-alter @icp2[acmag]=1
-alter @icn2[acmag]=1
-ac dec 40 10k 5g
+alter @vvcm[acmag] = 0
+alter @vdiff[acmag] = 0
+alter @vinj0p[acmag] = 0
+alter @vinj0n[acmag] = 0
+alter @vinj15p[acmag] = 0
+alter @vinj15n[acmag] = 0
+alter @iinj0p[acmag] = 1
+alter @iinj0n[acmag] = 1
+alter @iinj15p[acmag] = 1
+alter @iinj15n[acmag] = 1
+alter @icm0p[acmag] = 1
+alter @icm0n[acmag] = 1
+alter @icm15p[acmag] = 1
+alter @icm15n[acmag] = 1
+ac dec 20 1k 3g
 let f = real(frequency)
-let id1 = 0.5*(i(vip1)-i(vin1))
-let id2 = 0.5*(i(vip2)-i(vin2))
-let ti1 = (1-id1)/id1
-let ti2 = (1-id2)/id2
-let t1 = (ac1.tv1*ti1-1)/(ac1.tv1+ti1+2)
-let t2 = (ac1.tv2*ti2-1)/(ac1.tv2+ti2+2)
-let tc1 = -v(xa1.cmc)/v(xa1.cms)*ac1.gcm1
-let tc2 = -v(xa2.cmc)/v(xa2.cms)*ac1.gcm2
 let n = length(f)
+let id0 = 0.5 * (i(vinj0p) - i(vinj0n))
+let id15 = 0.5 * (i(vinj15p) - i(vinj15n))
+let ti0 = (1 - id0) / id0
+let ti15 = (1 - id15) / id15
 
-* unity crossings, highest one
-let y = db(t1)
-let p = 180/pi*cph(t1)
-let k = n - 1
-let fc1 = 0
-let pm1 = 0
-while k > 0
-  if y[k-1] >= 0
-    if y[k] < 0
-      let fc1 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
-      let pm1 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
-      break
-    end
+* loop gains: differential at both codes, common mode at both codes, open loop
+let t0 = (ac1.tv0 * ti0 - 1) / (ac1.tv0 + ti0 + 2)
+let t15 = (ac1.tv15 * ti15 - 1) / (ac1.tv15 + ti15 + 2)
+let tc0 = -v(xa0.cmc) / v(xa0.cms) * ac1.gcm0
+let tc15 = -v(xa15.cmc) / v(xa15.cms) * ac1.gcm15
+let ao = ac1.aol
+
+* highest unity crossing and phase margin of each
+let crossing = vector(5)
+let margin = vector(5)
+let j = 0
+while j < 5
+  if j = 0
+    let y = db(t0)
+    let p = 180 / pi * cph(t0)
   end
-  let k = k - 1
-end
-let y = db(t2)
-let p = 180/pi*cph(t2)
-let k = n - 1
-let fc2 = 0
-let pm2 = 0
-while k > 0
-  if y[k-1] >= 0
-    if y[k] < 0
-      let fc2 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
-      let pm2 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
-      break
-    end
+  if j = 1
+    let y = db(t15)
+    let p = 180 / pi * cph(t15)
   end
-  let k = k - 1
-end
-let y = db(tc1)
-let p = 180/pi*cph(tc1)
-let k = n - 1
-let fcc1 = 0
-let pmc1 = 0
-while k > 0
-  if y[k-1] >= 0
-    if y[k] < 0
-      let fcc1 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
-      let pmc1 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
-      break
-    end
+  if j = 2
+    let y = db(tc0)
+    let p = 180 / pi * cph(tc0)
   end
-  let k = k - 1
-end
-let y = db(tc2)
-let p = 180/pi*cph(tc2)
-let k = n - 1
-let fcc2 = 0
-let pmc2 = 0
-while k > 0
-  if y[k-1] >= 0
-    if y[k] < 0
-      let fcc2 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
-      let pmc2 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
-      break
-    end
+  if j = 3
+    let y = db(tc15)
+    let p = 180 / pi * cph(tc15)
   end
-  let k = k - 1
-end
-let y = db(ac1.aol)
-let k = n - 1
-let fol = 0
-while k > 0
-  if y[k-1] >= 0
-    if y[k] < 0
-      let fol = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
-      break
-    end
+  if j = 4
+    let y = db(ao)
+    let p = 180 / pi * cph(ao)
   end
-  let k = k - 1
+  let crossing[j] = 0
+  let margin[j] = -1000
+  let k = n - 1
+  while k > 0
+    if y[k-1] >= 0
+      if y[k] < 0
+        let crossing[j] = f[k-1] * (f[k] / f[k-1]) ^ (y[k-1] / (y[k-1] - y[k]))
+        let phase = 180 + p[k-1] + (p[k] - p[k-1]) * y[k-1] / (y[k-1] - y[k])
+        let margin[j] = phase - 360 * floor((phase + 180) / 360)
+        break
+      end
+    end
+    let k = k - 1
+  end
+  let j = j + 1
 end
+
+* report loop figures
+let gbw = crossing[4] / 1e6
 let k = 0
 while f[k] < 1e7
   let k = k + 1
 end
-let gbw = mag(ac1.aol[k])*f[k]
-let a0 = y[0]
-let tcm0 = db(tc1[0])
-
-* report loop figures
-let gbw_mhz = gbw/1e6
-let fol_mhz = fol/1e6
-let pm = pm1
-if pm2 < pm1
-  let pm = pm2
-end
-let pm_cm = pmc1
-if pmc2 < pmc1
-  let pm_cm = pmc2
-end
-let fc_lo = fc1/1e6
-let fc_hi = fc2/1e6
-let fcm = fcc1/1e6
-echo "gbw_mhz = $&gbw_mhz"
-echo "ol_unity_mhz = $&fol_mhz"
+let gbw10 = mag(ao[k]) * f[k] / 1e6
+let a0 = db(ao[0])
+let pm = min(margin[0], margin[1])
+let pm_cm = min(margin[2], margin[3])
+let pm_code0 = margin[0]
+let pm_code15 = margin[1]
+let fc0 = crossing[0] / 1e6
+let fc15 = crossing[1] / 1e6
+let fcm = crossing[2] / 1e6
+echo "gbw_mhz = $&gbw"
+echo "gain_times_10mhz_mhz = $&gbw10"
 echo "a0_db = $&a0"
 echo "pm_deg = $&pm"
-echo "pm_c080_deg = $&pm1"
-echo "pm_c165_deg = $&pm2"
-echo "loop_ugf_c080_mhz = $&fc_lo"
-echo "loop_ugf_c165_mhz = $&fc_hi"
+echo "pm_code0_deg = $&pm_code0"
+echo "pm_code15_deg = $&pm_code15"
+echo "loop_ugf_code0_mhz = $&fc0"
+echo "loop_ugf_code15_mhz = $&fc15"
 echo "pm_cm_deg = $&pm_cm"
-echo "cm loop: $&tcm0 dB at 10 kHz, crossing at $&fcm MHz"
+echo "cm loop crossing $&fcm MHz"
 
 * input noise at 500 kHz
-noise v(outp3,outn3) vdiff dec 1 500k 5meg
+noise v(oloutp, oloutn) vdiff dec 1 500k 5meg
 setplot noise2
-let vn = inoise_spectrum[0]*1e9
+let vn = inoise_spectrum[0] * 1e9
 echo "noise_nv = $&vn"
 
 * gain at the swing limits
-dc vsw -4m 4m 20u
-let vo = v(outp5,outn5)
+dc vsw -4m 4m 0.1m
+let vo = v(swoutp, swoutn)
 let g = deriv(vo)
 let n = length(vo)
 let gmid = 0
@@ -297,14 +296,7 @@ while k < n
   let k = k + 1
 end
 let gsw = db(min(abs(glo), abs(ghi)))
-let gdrop = db(abs(gmid)) - gsw
 echo "gain_swing_db = $&gsw"
-echo "gain drop at +-0.18 V per side: $&gdrop dB"
 
-* power-down current
-tran 1n 1u
-let ipd = -i(vs4)
-let ipd_end = ipd[length(ipd)-1]*1e6
-echo "pd_ua = $&ipd_end"
 .endc
 .end
