@@ -61,10 +61,10 @@ xcwv1n v1n 0 cparasitic c=30f
 
 * bench servo in place of the quantizer
 * It holds V1 at the loop's mean, DAC2's mean current at half full scale times
-* R2 (DAC2 units of 29 segments, 193.3 kohm), and feeds the first virtual
+* R2 (DAC2 units of 28 segments, 186.7 kohm), and feeds the first virtual
 * grounds as DAC1 would. Its current is what DAC1 would have to add to balance
 * the input; it is limited to 20 uA.
-.param v1_mean = -0.5 * 4.2 * 20k / 193.3k
+.param v1_mean = -0.5 * 4.2 * 20k / 186.7k
 bservop xint1.xp 0 i = -20u * tanh((v(v1p) - v(v1n) - v1_mean) / 20m)
 bservon 0 xint1.xn i = -20u * tanh((v(v1p) - v(v1n) - v1_mean) / 20m)
 

@@ -55,6 +55,63 @@ def pulse_response(time, signal, instants, gain, polarity, full_scale=FULL_SCALE
     return polarity * moved / (gain * full_scale * step)
 
 
+def single_pole(frequency, response, low, high):
+    """Dc gain and time constant of a stage from its complex frequency response.
+
+    The gain is taken at the lowest frequency and the time constant from the
+    phase at every point between low and high, as tan(-phase) / (2 pi f)."""
+    frequency = finite_array(frequency, "preamplifier frequency", minimum=2)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape or not np.all(np.isfinite(response)):
+        raise MeasurementError("preamplifier response: missing or non-finite values")
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 2:
+        raise MeasurementError(f"preamplifier response: fewer than two points from {low:g} to {high:g} Hz")
+    gain = abs(response[np.argmin(frequency)])
+    if gain <= 0:
+        raise MeasurementError("preamplifier response: no gain")
+    phase = np.angle(response[band] * np.sign(response[np.argmin(frequency)].real))
+    if np.any(phase >= 0) or np.any(phase <= -np.pi / 2):
+        raise MeasurementError("preamplifier response: phase outside one pole's range")
+    constants = np.tan(-phase) / (2 * np.pi * frequency[band])
+    return float(gain), float(np.median(constants))
+
+
+def first_order(time, signal, constant):
+    """Signal through a first-order low-pass of unit gain, exact for a linear ramp between points."""
+    time = finite_array(time, "low-pass time", minimum=2)
+    signal = finite_array(signal, "low-pass signal", minimum=2)
+    if time.size != signal.size or np.any(np.diff(time) <= 0):
+        raise MeasurementError("low-pass: time must rise and match the signal")
+    if not np.isfinite(constant) or constant <= 0:
+        raise MeasurementError(f"low-pass: time constant {constant} is not usable")
+    output = np.empty_like(signal)
+    output[0] = signal[0]
+    for index in range(1, signal.size):
+        step = time[index] - time[index - 1]
+        decay = np.exp(-step / constant)
+        slope = (signal[index] - signal[index - 1]) / step
+        # Response of the pole to a ramp from the previous point
+        output[index] = (signal[index] - slope * constant
+                         + (output[index - 1] - signal[index - 1] + slope * constant) * decay)
+    return output
+
+
+def through_curve(values, curve_input, curve_output):
+    """Input that a measured monotonic transfer curve maps to each value."""
+    curve_input = finite_array(curve_input, "transfer curve input", minimum=3)
+    curve_output = finite_array(curve_output, "transfer curve output", minimum=3)
+    if curve_input.size != curve_output.size:
+        raise MeasurementError("transfer curve: input and output differ in length")
+    order = np.argsort(curve_output)
+    if np.any(np.diff(curve_output[order]) <= 0) or np.any(np.diff(curve_input[order]) * np.sign(np.diff(curve_input[order])[0]) <= 0):
+        raise MeasurementError("transfer curve is not monotonic")
+    values = finite_array(values, "transfer curve values")
+    if values.min() < curve_output.min() or values.max() > curve_output.max():
+        raise MeasurementError("transfer curve: a value lies outside the measured curve")
+    return np.interp(values, curve_output[order], curve_input[order])
+
+
 def errors(response, targets=TARGETS):
     """Signed relative error of each l[n] against its target."""
     response = finite_array(response, "pulse response")

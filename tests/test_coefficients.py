@@ -108,3 +108,70 @@ def test_garbled_inputs_fail():
         coefficients.pulse_response(time, signal, instants() + 1e-6, gain=3.0, polarity=-1)
     with pytest.raises(MeasurementError):
         coefficients.errors([2.0, 3.0])
+
+
+def test_curve_undoes_compression():
+    print("tanh preamplifier curve, inverted")
+    inputs = np.linspace(-0.06, 0.02, 81)
+    outputs = 0.5 * np.tanh(inputs / 0.05)
+    values = 0.5 * np.tanh(np.array([-0.045, -0.0075, 0.01]) / 0.05)
+    recovered = coefficients.through_curve(values, inputs, outputs)
+    assert recovered == pytest.approx([-0.045, -0.0075, 0.01], abs=2e-5)
+
+
+def test_curve_of_inverting_stage():
+    inputs = np.linspace(-0.05, 0.05, 21)
+    recovered = coefficients.through_curve([-0.03, 0.06], inputs, -2 * inputs)
+    assert recovered == pytest.approx([0.015, -0.03], abs=1e-9)
+
+
+def test_flat_or_short_curve_fails():
+    inputs = np.linspace(-0.05, 0.05, 21)
+    folded = np.concatenate([inputs[:11], inputs[9::-1]])
+    with pytest.raises(MeasurementError):
+        coefficients.through_curve([0.0], inputs, folded)
+    with pytest.raises(MeasurementError):
+        coefficients.through_curve([0.2], inputs, 2 * inputs)
+    with pytest.raises(MeasurementError):
+        coefficients.through_curve([0.0], inputs[:2], inputs[:2])
+
+
+def test_single_pole_known_answer():
+    print("one pole at 160 MHz, gain 2.5")
+    frequency = np.logspace(6, 9, 31)
+    response = 2.5 / (1 + 1j * frequency / 160e6)
+    gain, constant = coefficients.single_pole(frequency, response, 5e6, 300e6)
+    assert gain == pytest.approx(2.5, rel=1e-3)
+    assert constant == pytest.approx(1 / (2 * np.pi * 160e6), rel=1e-6)
+
+
+def test_single_pole_of_inverting_stage():
+    frequency = np.logspace(6, 9, 31)
+    gain, constant = coefficients.single_pole(frequency, -2.0 / (1 + 1j * frequency / 100e6), 5e6, 300e6)
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert constant == pytest.approx(1 / (2 * np.pi * 100e6), rel=1e-6)
+
+
+def test_single_pole_rejects_garbage():
+    frequency = np.logspace(6, 9, 31)
+    with pytest.raises(MeasurementError):
+        coefficients.single_pole(frequency, np.ones(31) * np.nan, 5e6, 300e6)
+    with pytest.raises(MeasurementError):
+        coefficients.single_pole(frequency, 1 + 1j * frequency / 1e8, 5e6, 300e6)
+    with pytest.raises(MeasurementError):
+        coefficients.single_pole(frequency[:3], np.ones(3), 5e6, 300e6)
+
+
+def test_first_order_step_and_delay():
+    time = np.linspace(0, 10e-9, 1001)
+    step = (time >= 1e-9).astype(float)
+    output = coefficients.first_order(time, step, 1e-9)
+    assert output[np.argmin(abs(time - 2e-9))] == pytest.approx(1 - np.exp(-1), abs=0.01)
+    ramp = time * 1e8
+    late = coefficients.first_order(time, ramp, 1e-9)
+    # A ramp comes out one time constant late once the start has decayed
+    assert late[-1] == pytest.approx(1e8 * (time[-1] - 1e-9), rel=1e-3)
+    with pytest.raises(MeasurementError):
+        coefficients.first_order(time, step, 0.0)
+    with pytest.raises(MeasurementError):
+        coefficients.first_order(time[::-1], step, 1e-9)

@@ -14,7 +14,7 @@ def test_committed_netlist_is_generated(name):
     assert (ROOT / "circuits" / f"{name}.sp").read_text() == dac_netlist.netlist(name)
 
 
-@pytest.mark.parametrize("name,segments", [("dac1", 21), ("dac2", 29)])
+@pytest.mark.parametrize("name,segments", [("dac1", 21), ("dac2", 28)])
 def test_every_unit_has_its_own_segments(name, segments):
     lines = dac_netlist.netlist(name).splitlines()
     resistors = [line.split()[0] for line in lines if " rppd " in line]

@@ -20,8 +20,8 @@ DACS = {
         "pmos": "w=22u l=0.13u ng=4",
         "nmos": "w=11u l=0.13u ng=4",
         "segment": "w=0.5u l=12.855u",
-        "segments": 29,
-        "segment_note": "6.667 kohm at typical, 29 per 193.3 kohm unit, R2 segment",
+        "segments": 28,
+        "segment_note": "6.667 kohm at typical, 28 per 186.7 kohm unit, R2 segment",
     },
 }
 
