@@ -197,15 +197,22 @@ def main():
     gain, constant = coefficients.single_pole(frequency, preamp["real"] + 1j * preamp["imag"], *PREAMP_BAND)
     spice.progress(f"zero-threshold preamplifier: gain {gain:.3f}, time constant {constant * 1e9:.3f} ns")
 
-    # Sample where the latch decides, one clock before the decision to the fifth sample
     period = decks.CLOCK_PERIOD
     start = decision_time()
+    # Check that the gate lines held code 3 before the pulse
+    for instant in (time[0], start - 0.25 * period):
+        index = np.argmin(np.abs(time - instant))
+        levels = [bool(table[f"gpp{unit}"][index] < env.vdd / 2) for unit in range(7)]
+        if levels != [unit < PULSED_UNIT for unit in range(7)]:
+            raise MeasurementError(f"coefficients: DAC units on at {instant * 1e9:.1f} ns are {levels}, not code {PULSED_UNIT}")
+
+    # Sample where the latch decides, one clock before the decision to the fifth sample
     edges = coefficients.rising_edges(time, table["ckc"], env.vdd / 2, start - 1.5 * period, SAMPLES + 2)
-    # Pass V2 through the preamplifier's measured pole to get what the latch sees
-    # The preamplifier itself leaves its linear range beyond about 100 mV, while
-    # the pulse takes V2 to 450 mV, so its gain and pole come from an AC run of
-    # the same circuit and the latch input is V2 through that pole, divided by
-    # the gain.
+
+    # Pass V2 through the preamplifier's pole
+    # The preamplifier leaves its linear range near 100 mV while the pulse takes
+    # V2 to 450 mV, so the latch input is taken as V2 through the pole from the
+    # AC run; the gain then cancels. The direct reading is logged for comparison.
     v2 = table["v2p"] - table["v2n"]
     latch = coefficients.first_order(time, v2, constant)
     response = coefficients.pulse_response(time, latch, edges, 1.0, polarity=-1)
@@ -213,13 +220,6 @@ def main():
     direct = coefficients.pulse_response(time, table[f"{LATCH}.pop"] - table[f"{LATCH}.pon"], edges, gain, polarity=-1)
     relative = coefficients.errors(response)
     worst_index, worst = coefficients.worst(relative)
-
-    # Check that the gate lines held code 3 before the pulse
-    for instant in (time[0], start - 0.25 * period):
-        index = np.argmin(np.abs(time - instant))
-        levels = [bool(table[f"gpp{unit}"][index] < env.vdd / 2) for unit in range(7)]
-        if levels != [unit < PULSED_UNIT for unit in range(7)]:
-            raise MeasurementError(f"coefficients: DAC units on at {instant * 1e9:.1f} ns are {levels}, not code {PULSED_UNIT}")
 
     # Clock-to-gate time of the pulsed unit, falling clock to its PMOS gate falling
     clock_edge = crossing(time, table["clk"], env.vdd / 2, start + 0.25 * period, falling=True)
