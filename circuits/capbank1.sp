@@ -11,7 +11,6 @@ xsn0 s0 t0 vg vss sg13_lv_nmos w=2u l=0.13u ng=1 ; binary scaled, so every bit h
 xsp0 s0 tb0 vg vg sg13_lv_pmos w=2.5u l=0.13u ng=1
 xin0 tb0 t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; static gate drive only
 xip0 tb0 t0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xcw0 s0 vss cparasitic c=1f
 
 * bit 1, 2 unit cells
 xc1_1 out s1 cap_cmim w=6.1u l=6.1u
@@ -20,7 +19,6 @@ xsn1 s1 t1 vg vss sg13_lv_nmos w=4u l=0.13u ng=2
 xsp1 s1 tb1 vg vg sg13_lv_pmos w=5u l=0.13u ng=2
 xin1 tb1 t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xip1 tb1 t1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xcw1 s1 vss cparasitic c=2f
 
 * bit 2, 4 unit cells
 xc2_1 out s2 cap_cmim w=6.1u l=6.1u
@@ -31,7 +29,6 @@ xsn2 s2 t2 vg vss sg13_lv_nmos w=8u l=0.13u ng=4
 xsp2 s2 tb2 vg vg sg13_lv_pmos w=10u l=0.13u ng=4
 xin2 tb2 t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xip2 tb2 t2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xcw2 s2 vss cparasitic c=4f
 
 * bit 3, 8 unit cells
 xc3_1 out s3 cap_cmim w=6.1u l=6.1u
@@ -46,10 +43,5 @@ xsn3 s3 t3 vg vss sg13_lv_nmos w=16u l=0.13u ng=8 ; Ron x C 0.65 ns at slow, wor
 xsp3 s3 tb3 vg vg sg13_lv_pmos w=20u l=0.13u ng=8 ; well on vg removes the body effect at 0.6 V
 xin3 tb3 t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xip3 tb3 t3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xcw3 s3 vss cparasitic c=8f
-
-* wiring
-xcwout out vss cparasitic c=20f ; route to the op-amp output
-xcwvg vg vss cparasitic c=10f
 
 .ends capbank1

@@ -27,12 +27,6 @@ xrstnp xp pd outp vss sg13_lv_nmos w=1u l=0.13u ; empties C1 in 0.1 us with the 
 xrstpp xp pdb outp vdd sg13_lv_pmos w=1u l=0.13u
 xrstnn xn pd outn vss sg13_lv_nmos w=1u l=0.13u
 xrstpn xn pdb outn vdd sg13_lv_pmos w=1u l=0.13u
-
-* estimated wiring
-xcwxp xp vss cparasitic c=40f ; virtual ground spans the DAC array
-xcwxn xn vss cparasitic c=40f
-xcwop outp vss cparasitic c=30f
-xcwon outn vss cparasitic c=30f
 .ends integrator1
 
 * R1 of integrator 1, three strings of 12 DAC1 segments

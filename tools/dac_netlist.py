@@ -14,6 +14,7 @@ DACS = {
         "segment": "w=0.5u l=19.415u",
         "segments": 21,
         "segment_note": "10.000 kohm at typical, 21 per 210 kohm unit, R1 segment",
+        "drawn": True,
     },
     "dac2": {
         "title": "resistor DAC for integrator 2",
@@ -53,15 +54,16 @@ def netlist(name):
                 note = f" ; {dac['segment_note']}" if first and index == 0 else ""
                 lines.append(f"xr{side}{unit}_{index + 1} {nodes[index]} {nodes[index + 1]} vss rppd {dac['segment']}{note}")
             first = False
-    lines += [
-        "",
-        "* output wiring",
-        "xcwp outp vss cparasitic c=15f ; bus across 7 strings",
-        "xcwn outn vss cparasitic c=15f",
-        "",
-        f".ends {name}",
-        "",
-    ]
+
+    # A drawn DAC gets its wiring from extraction
+    if not dac.get("drawn"):
+        lines += [
+            "",
+            "* output wiring",
+            "xcwp outp vss cparasitic c=15f ; bus across 7 strings",
+            "xcwn outn vss cparasitic c=15f",
+        ]
+    lines += ["", f".ends {name}", ""]
     return "\n".join(lines)
 
 
