@@ -1,5 +1,8 @@
 * bank_ron capacitor banks and MSB switch
 
+* first-integrator cells, listed only inside the drawn integrator1
+.include $ROOT/circuits/capbank1.sp
+
 .param bit0=0 bit1=0 bit2=0 bit3=0 vground=0.6 drive_out=1
 
 * drive supply and trim codes

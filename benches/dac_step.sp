@@ -1,5 +1,8 @@
 * dac_step full-scale step of dac1 and dac2 through the quantizer's drivers
 
+* first-integrator cells, listed only inside the drawn integrator1
+.include $ROOT/circuits/dac1.sp
+
 * drive supplies and references
 vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 0.5

@@ -1,5 +1,8 @@
 * dac_units value of every DAC unit from its code step
 
+* first-integrator cells, listed only inside the drawn integrator1
+.include $ROOT/circuits/dac1.sp
+
 * supplies and references
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5

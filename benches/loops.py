@@ -98,13 +98,37 @@ def break_inputs(lines, amplifier):
     inp, inn = words[1], words[2]
     words[1], words[2] = f"{inp}_amp", f"{inn}_amp"
     body[index] = " ".join(words)
-    probes = [
+    return [lines[0]] + body + injection(inp, inn) + [lines[-1]], instance, (inp, inn)
+
+
+def break_gates(lines, inp, inn):
+    """Flat integrator copy with the gates on both virtual grounds opened for double injection.
+
+    A drawn integrator has no op-amp instance to open, so the loop is opened
+    at the transistors whose gates sit on the virtual grounds, the input pair.
+    """
+    body = []
+    found = {inp.lower(): 0, inn.lower(): 0}
+    for line in lines[1:-1]:
+        words = line.split()
+        if cell_of(line) in MOS and words[2].lower() in found:
+            found[words[2].lower()] += 1
+            words[2] = f"{words[2]}_amp"
+            line = " ".join(words)
+        body.append(line)
+    missing = [net for net, count in found.items() if count == 0]
+    if missing:
+        raise MeasurementError(f"no transistor gate on the virtual ground {', '.join(missing)}")
+    return [lines[0]] + body + injection(inp, inn) + [lines[-1]]
+
+
+def injection(inp, inn):
+    return [
         f"vloopp {inp} {inp}_amp dc 0 ac 0",
         f"vloopn {inn} {inn}_amp dc 0 ac 0 180",
         f"iloopp 0 {inp} dc 0 ac 0",
         f"iloopn 0 {inn} dc 0 ac 0 180",
     ]
-    return [lines[0]] + body + probes + [lines[-1]], instance, (inp, inn)
 
 
 def break_sense(lines, net=SENSE):
@@ -149,10 +173,13 @@ class Loop:
 
 
 def loops(instances):
-    """Per op-amp, its differential loop and its CMFB loop, by hierarchical name."""
+    """Per op-amp, its differential loop and its CMFB loop, by hierarchical name.
+
+    Each entry is the integrator's deck instance, the hierarchical path and
+    net of its CM sense, and the virtual grounds on the op-amp's inputs.
+    """
     groups = []
-    for number, (instance, amplifier, (inp, inn)) in enumerate(instances, start=1):
-        sense = f"{instance}.{amplifier}"
+    for number, (instance, sense, net, (inp, inn)) in enumerate(instances, start=1):
         groups.append([
             Loop(f"diff{number}",
                  [f"v.{instance}.vloopp", f"v.{instance}.vloopn"],
@@ -163,22 +190,38 @@ def loops(instances):
             Loop(f"cm{number}",
                  [f"v.{sense}.vsense"],
                  [f"i.{sense}.isense"],
-                 f"v({sense}.{SENSE})",
-                 f"v({sense}.{SENSE}_amp)",
+                 f"v({sense}.{net})",
+                 f"v({sense}.{net}_amp)",
                  f"i(v.{sense}.vsense)"),
         ])
     return groups
 
 
 def netlist_copies(env):
-    """Copies of the op-amps and integrators with every loop opened."""
+    """Copies of the op-amps and integrators with every loop opened.
+
+    An integrator from the leaf netlist that holds no op-amp instance is a
+    drawn one, flat; its loops are opened at the gates, and the op-amp's
+    instance name and inputs come from the schematic in circuits/.
+    """
     text = []
     instances = []
     for (integrator, amplifier), deck_instance in zip(AMPLIFIERS.items(), ("xint1", "xint2")):
-        text += renamed(break_sense(definition(amplifier, env)), amplifier + COPY)
-        lines, instance, nets = break_inputs(definition(integrator, env), amplifier)
-        text += renamed(lines, integrator + COPY)
-        instances.append((deck_instance, instance, nets))
+        lines = definition(integrator, env)
+        if any(cell_of(line) == amplifier for line in lines[1:-1]):
+            text += renamed(break_sense(definition(amplifier, env)), amplifier + COPY)
+            lines, instance, nets = break_inputs(lines, amplifier)
+            text += renamed(lines, integrator + COPY)
+            instances.append((deck_instance, f"{deck_instance}.{instance}", SENSE, nets))
+        else:
+            schematic = subcircuit(spice.circuit(integrator, env.root), integrator)
+            _, found = retarget(schematic[1:-1], {amplifier: amplifier})
+            words = next(line.split() for line in schematic if line.split()[0].lower() == found[amplifier])
+            nets = (words[1], words[2])
+            sense = f"{found[amplifier]}_{SENSE}"
+            lines = break_gates(break_sense(lines, sense), *nets)
+            text += renamed(lines, integrator + COPY)
+            instances.append((deck_instance, deck_instance, sense, nets))
     return "\n".join(text), loops(instances)
 
 
@@ -189,7 +232,7 @@ def loop_netlist(env, copies):
         "* loop gain of both op-amps in their integrators",
         env.header.read_text(),
         f".include {env.netlist}",
-        decks.parents(env.root),
+        decks.parents(env.root, env.netlist),
         copies,
         decks.loop_filter(env.root, env.vdd, env.params, vcm, vcm, trim.START_CODE, trim.START_CODE,
                           integrator1="integrator1" + COPY, integrator2="integrator2" + COPY),

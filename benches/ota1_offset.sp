@@ -1,5 +1,8 @@
 * ota1_offset input-referred offset of OTA1
 
+* first-integrator cells, listed only inside the drawn integrator1
+.include $ROOT/circuits/ota1.sp
+
 * supplies and bias
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 0.5

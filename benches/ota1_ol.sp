@@ -1,5 +1,9 @@
 * ota1 open-loop gain, loop gain, offset, noise and current
 
+* first-integrator cells, listed only inside the drawn integrator1
+.include $ROOT/circuits/ota1.sp
+.include $ROOT/circuits/capbank1.sp
+
 * first integrator around the op-amp
 * R1 and the DAC1 units are lumped here: 40 kohm, 30 kohm (seven 210 kohm units)
 * and 250 fF, about what their distributed rppd capacitance shows at the

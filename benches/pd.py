@@ -62,7 +62,7 @@ def main():
         "* power-down current",
         env.header.read_text(),
         f".include {env.netlist}",
-        "\n".join(line for line in decks.parents(env.root).splitlines() if not line.endswith("lullwake.sp")),
+        "\n".join(line for line in decks.parents(env.root, env.netlist).splitlines() if not line.endswith("lullwake.sp")),
         pins,
         top,
         ".save " + " ".join(f"i({meter})" for meter in ammeters) + " " + " ".join(f"v({node})" for node in LOGIC)

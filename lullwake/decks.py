@@ -1,5 +1,6 @@
 """Decks around the whole modulator"""
 
+import re
 from pathlib import Path
 
 CLOCK_PERIOD = 20e-9
@@ -9,13 +10,23 @@ DESIGN_UGF1 = 1 / (2 * 3.141592653589793 * 40e3 * 1.25e-12)
 DESIGN_UGF2 = 1 / (2 * 3.141592653589793 * 20e3 * 1.22e-12)
 
 
-def parents(root):
+def parents(root, netlist):
+    """Includes of the levels above the leaf cells, leaving out those that the leaf netlist defines.
+
+    A drawn block comes from the leaf netlist as its extracted, flat
+    netlist, so its own file in circuits/ must not be included a second time.
+    """
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FileNotFoundError(f"missing leaf netlist {netlist}")
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", netlist.read_text())}
     lines = []
     for name in PARENTS:
         path = Path(root) / "circuits" / f"{name}.sp"
         if not path.is_file():
             raise FileNotFoundError(f"missing circuit {path}")
-        lines.append(f".include {path}")
+        if name not in defined:
+            lines.append(f".include {path}")
     return "\n".join(lines)
 
 

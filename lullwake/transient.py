@@ -72,7 +72,7 @@ def deck(env, header, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
         "* modulator transient",
         header,
         f".include {env.netlist}",
-        decks.parents(env.root),
+        decks.parents(env.root, env.netlist),
         decks.pins(vdd, env.params, vinp, vinn, decks.clock_pulse(vdd, first_rise), pd, trim1, trim2),
         # Relax reltol to ngspice's default and use KLU: device loads dominate, and
         # 400 clocks at 1e-4 with the sparse solver took about an hour

@@ -64,7 +64,7 @@ def ugf_netlist(env, header, vdd):
         "* trim search on the loop filter",
         header,
         f".include {env.netlist}",
-        decks.parents(env.root),
+        decks.parents(env.root, env.netlist),
         decks.loop_filter(env.root, vdd, params, vinp, vinn, START_CODE, START_CODE),
         DC_HOLD,
     ])

@@ -51,6 +51,18 @@ def test_top_wiring_keeps_only_named_nets(tmp_path):
         decks.top_wiring(tmp_path / "none", ("a",))
 
 
+def test_parents_leave_out_what_the_leaf_netlist_defines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* leaf cells\n.subckt ota2 a b\n.ends\n")
+    names = [line.split("/")[-1] for line in decks.parents(ROOT, netlist).splitlines()]
+    assert names == ["integrator1.sp", "integrator2.sp", "quantizer.sp", "lullwake.sp"]
+    netlist.write_text("* drawn\n.SUBCKT Integrator1 inp inn\n.ends\n")
+    names = [line.split("/")[-1] for line in decks.parents(ROOT, netlist).splitlines()]
+    assert names == ["integrator2.sp", "quantizer.sp", "lullwake.sp"]
+    with pytest.raises(FileNotFoundError):
+        decks.parents(ROOT, tmp_path / "missing.spice")
+
+
 def test_loop_filter_loads_each_integrator_with_its_next_stage():
     text = decks.loop_filter(ROOT, 1.2, PARAMS, "dc 0.6", "dc 0.6", 7, 8)
     instances = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
@@ -111,6 +123,23 @@ def test_loop_deck_opens_both_op_amps_at_every_code(tmp_path):
         for kind in loops.KINDS:
             assert f"wrdata {loops.table_name(label, kind, 15)} re im" in text
     assert "rshunt" not in text
+
+
+def test_loop_deck_opens_a_drawn_integrator_at_its_gates(tmp_path):
+    env = FakeEnvironment(tmp_path)
+    env.netlist.write_text(".subckt integrator1 inp inn outp outn vrefp vrefn vcm ibn pd vdd vss\n"
+                           "X0 xota_d1a xn xota_tail vss sg13_lv_nmos w=9u l=2.5u\n"
+                           "X1 xota_d1b xp xota_tail vss sg13_lv_nmos w=9u l=2.5u\n"
+                           "X2 xota_cmc xota_cms xota_tcma vss sg13_lv_nmos w=5u l=1u\n"
+                           "C0 xp vss 2f\n.ends integrator1\n")
+    copies, groups = loops.netlist_copies(env)
+    assert groups[0][0].voltage == ["v.xint1.vloopp", "v.xint1.vloopn"]
+    assert groups[0][1].voltage == ["v.xint1.vsense"] and groups[0][1].tv == "-(v(xint1.xota_cms))/(v(xint1.xota_cms_amp))"
+    assert groups[1][1].voltage == ["v.xint2.xota.vsense"]
+    assert "X0 xota_d1a xn_amp xota_tail vss sg13_lv_nmos w=9u l=2.5u" in copies
+    assert "ota1_loop" not in copies and ".subckt integrator1_loop" in copies
+    netlist = loops.loop_netlist(env, copies)
+    assert "circuits/integrator1.sp" not in netlist and "circuits/integrator2.sp" in netlist
 
 
 def test_transient_deck_loads_no_node_with_a_shunt(tmp_path):

@@ -105,3 +105,33 @@ def test_lowest_picks_worst_code_in_both_orders():
     assert loops.lowest(dict(reversed(list(margins.items())))) == (9, 57.5, 1.2e8)
     with pytest.raises(MeasurementError):
         loops.lowest({})
+
+
+FLAT = """* integrator1, extracted
+.subckt integ inp inn outp outn vcm ibn pd vdd vss
+X0 xota_d1a xn xota_tail vss sg13_lv_nmos w=9u l=2.5u
+X1 xota_d1b xp xota_tail vss sg13_lv_nmos w=9u l=2.5u
+X2 xota_cmc xota_cms xota_tcma vss sg13_lv_nmos w=5u l=1u
+X3 xp pd outp vss sg13_lv_nmos w=1u l=0.13u
+X4 inp xp vss rppd l=19.415u w=0.5u
+C0 xp vss 1.5f
+.ends
+"""
+
+
+def test_break_gates_opens_the_input_pair_of_a_flat_integrator():
+    lines = loops.subcircuit(FLAT, "integ")
+    opened = loops.break_gates(lines, "xn", "xp")
+    assert "X0 xota_d1a xn_amp xota_tail vss sg13_lv_nmos w=9u l=2.5u" in opened
+    assert "X1 xota_d1b xp_amp xota_tail vss sg13_lv_nmos w=9u l=2.5u" in opened
+    # The reset switch has xp on its drain and stays on the network side
+    assert "X3 xp pd outp vss sg13_lv_nmos w=1u l=0.13u" in opened
+    assert "vloopn xp xp_amp dc 0 ac 0 180" in opened and "iloopp 0 xn dc 0 ac 0" in opened
+    with pytest.raises(MeasurementError):
+        loops.break_gates(lines, "xn", "absent")
+
+
+def test_break_sense_finds_the_flattened_sense_net():
+    opened = loops.break_sense(loops.subcircuit(FLAT, "integ"), "xota_cms")
+    assert "X2 xota_cmc xota_cms_amp xota_tcma vss sg13_lv_nmos w=5u l=1u" in opened
+    assert "vsense xota_cms xota_cms_amp dc 0 ac 0" in opened

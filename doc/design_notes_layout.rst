@@ -1,0 +1,59 @@
+Layout design notes
+===================
+
+Each section records a failure met while drawing the first integrator, its
+cause and its fix.
+
+Port labels missed their metal
+------------------------------
+
+The first extraction left the 28 DAC gate ports and vcm unconnected, and
+split pd and vdd into a labelled piece and an unlabelled one.
+
+Cause: the labels were placed from the access points as they were before the
+rows were stacked, about 180 um below the gates. The labels of nets with
+tracks sat at the leftmost access of the net, which lies beyond the track of
+the channel that was chosen, so they landed on no metal.
+
+Fix: the script labels a port after the stack is built, on the Metal3 pad of
+its only access or at the left end of its own track. LVS then matched.
+
+Slivers of buried layer at the ntaps
+------------------------------------
+
+KLayout reported NBL.a (nBuLay narrower than 1 um) at every ntap1 of the
+bank switch wells and at the end of the DAC switch well.
+
+Cause: the deck generates nBuLay 1 um inside every NWell that is wider than
+3 um, and the ntap1 PCell draws its own nBuLay 0.24 um around its active
+area. Where a tap sat near the edge of a well, the two overlapped in part and
+their union had steps about 0.5 um wide.
+
+Fix: every NWell extends at least 1.3 um beyond each of its ntaps, so the
+generated layer covers the tap's own. Wells of different nets are therefore
+placed 4.6 um apart.
+
+Small gate straps and a far tap
+-------------------------------
+
+KLayout reported 38 Metal1 islands under 0.09 um2 (M1.d) and one N+ area
+more than 20 um from a substrate tie (LU.b).
+
+Cause: the gate strap of a single-finger device was 0.29 um by 0.30 um, and
+the ptaps of a row were placed every 30 um of devices, so the middle of a wide
+device could end up more than 20 um from both.
+
+Fix: gate straps are at least 0.32 um long, and ptaps and ntaps are placed
+every 15 um of devices.
+
+Bank bit lines blocked the switches
+-----------------------------------
+
+The first floorplan ran each bank's 20 Metal4 bit lines, 1.2 um apart, down
+into the channel that the bank switches face. No switch could be placed under
+a bank without a stub within a column of a bit line, and the checker stopped.
+
+Fix: the lines end on one Metal3 bus per bit below the fixed capacitor, so a
+bank brings six accesses to the channel. The rows that share a channel are
+then placed device by device, and a device moves right until its stubs clear
+the columns of the other side.
