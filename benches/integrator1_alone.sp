@@ -56,7 +56,11 @@ cservo servo 0 1u
 bservop 0 xint1.xp i = 20u * tanh(v(servo) / 20m)
 bservon xint1.xn 0 i = 20u * tanh(v(servo) / 20m)
 
+* start Newton at the intended state, the op-amp's inner nodes included
+* With the outer nodes alone the typical corner's operating point stalled in
+* gmin stepping.
 .nodeset v(v1p)={vcm} v(v1n)={vcm} v(xint1.xp)={vcm} v(xint1.xn)={vcm} v(servo)=0 v(servo_in)=0
++ v(xint1.xota.tail)=0.3 v(xint1.xota.o1a)=0.6 v(xint1.xota.o1b)=0.6 v(xint1.xota.cmn)=0.4
 
 .control
 ac dec 100 1meg 20meg
