@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from route import COLUMN
-from shapes import CUT, LAYERS, PAD, TOP_CUT, Element, stack
+from shapes import CUT, LAYERS, TOP_CUT, Element, stack
 
 LIBRARY = "SG13_dev"
 
@@ -147,9 +147,9 @@ def via1(element, x, y, net):
     element.box("via1", x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2, net)
 
 
-def resistor(kit, device, count=1):
-    """An rppd segment laid along x, heads at both ends; count segments in series draw the same device."""
-    cell = kit.cell("rppd", w=um_text(device.w), l=um_text(device.l / count), b="0", ps="0.18u")
+def resistor(kit, device):
+    """An rppd laid along x, with an access at each head."""
+    cell = kit.cell("rppd", w=um_text(device.w), l=um_text(device.l), b="0", ps="0.18u")
     heads = boxes(cell, "metal1")
     if len(heads) != 2:
         raise RuntimeError(f"{device.name}: rppd drew {len(heads)} heads")

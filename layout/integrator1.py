@@ -139,11 +139,11 @@ def bank_parts(draw, side):
     nmos = [draw.mos(f"{bank}.x{kind}{bit}") for bit in range(4) for kind in ("sn", "in")]
     switches = [draw.mos(f"{bank}.xsp{bit}") for bit in range(4)]
     inverters = [draw.mos(f"{bank}.xip{bit}") for bit in range(4)]
-    groups = [
-        ("substrate", f"{bank}_nmos", nmos, "vss"),
-        ("well", f"{bank}_switches", switches, vg),
-        ("well", f"{bank}_inverters", inverters, "vdd"),
-    ]
+    groups = {
+        "nmos": ("substrate", f"{bank}_nmos", nmos, "vss"),
+        "switches": ("well", f"{bank}_switches", switches, vg),
+        "inverters": ("well", f"{bank}_inverters", inverters, "vdd"),
+    }
     return array, groups
 
 
@@ -177,21 +177,26 @@ def main():
              [draw.resistor(name) for name in ("xota.xr_cas", "xota.xrdeg", "xota.xrza", "xota.xrzb")]]
     place_spread(res, [stacked("ota_resistors", lines)], array.bbox(), avoid=columns(caps, "down"))
 
-    # PMOS row: bank switches at both ends, the op-amp's loads and second stage between
+    # Next to the bank channel: the bank switches, the op-amp's loads and second stage
     load_a = draw.mos("xota.xm5fa", 2)
     load_b = draw.mos("xota.xm5fb", 2)
-    pmos_ota = [
-        draw.mos("xota.xm6a"), load_a[0], load_b[0], load_b[1], load_a[1], draw.mos("xota.xm6b"),
+    loads = [draw.mos("xota.xm6a"), load_a[0], load_b[0], load_b[1], load_a[1], draw.mos("xota.xm6b")]
+    specs = {kind: group_spec(kit, *group) for kind, group in groups_p.items()}
+    mirrored = {kind: group_spec(kit, *group) for kind, group in groups_n.items()}
+    near = Row("pmos_near", ROW_GAP)
+    place_groups(near, [specs["nmos"], specs["switches"], group_spec(kit, "well", "ota_loads", loads, "vdd"),
+                        mirrored["switches"], mirrored["nmos"]], array.bbox(), columns(caps, "up"), flip)
+
+    # Behind it, facing the op-amp's NMOS: the other PMOS and the bank inverters
+    pmos_rest = [
         draw.mos("xota.xm16"), draw.mos("xota.xm14"), draw.mos("xota.xm12a"), draw.mos("xota.xm12b"),
         draw.mos("xota.xm18"), draw.mos("xota.xsw_o1a"), draw.mos("xota.xsw_o1b"), draw.mos("xota.xsw_cmc"),
         draw.mos("xota.xsw_cmd"), draw.mos("xota.xsw_pb"), draw.mos("xota.xpdi_p"), draw.mos("xpdinvp"),
         draw.mos("xrstpp"), draw.mos("xrstpn"),
     ]
-    pmos_row = Row("pmos", ROW_GAP)
-    specs = [group_spec(kit, kind, name, members, net) for kind, name, members, net in groups_p]
-    specs.append(group_spec(kit, "well", "ota_pmos", pmos_ota, "vdd"))
-    specs += [group_spec(kit, kind, name, members, net) for kind, name, members, net in reversed(groups_n)]
-    place_groups(pmos_row, specs, array.bbox(), columns(caps, "up"), flip)
+    far = Row("pmos_far", ROW_GAP)
+    place_groups(far, [specs["inverters"], group_spec(kit, "well", "ota_pmos", pmos_rest, "vdd"),
+                       mirrored["inverters"]], array.bbox(), ())
 
     # NMOS rows: output stage, bias and CMFB facing up, the input pair and cascodes facing down
     nmos_one = [
@@ -215,10 +220,9 @@ def main():
         draw.mos("xota.xmc"), draw.mos("xota.xft_t"),
     ]
     pair_row = Row("pair", ROW_GAP)
-    place_spread(pair_row, [substrate(kit, "ota_pair", nmos_two).transformed(flip)], array.bbox())
+    place_groups(pair_row, [group_spec(kit, "substrate", "ota_pair", nmos_two, "vss")], array.bbox(), ())
     nmos_row = Row("nmos", ROW_GAP)
-    place_groups(nmos_row, [group_spec(kit, "substrate", "ota_nmos", nmos_one, "vss")], array.bbox(),
-                 columns(pair_row, "down"))
+    place_groups(nmos_row, [group_spec(kit, "substrate", "ota_nmos", nmos_one, "vss")], array.bbox(), ())
 
 
     missing = draw.missing()
@@ -226,8 +230,8 @@ def main():
         raise RuntimeError(f"devices not drawn: {missing[:8]} and {max(0, len(missing) - 8)} more")
 
     bands = [
-        res, Channel("resistors"), caps, Channel("banks"), pmos_row, nmos_row, Channel("op-amp"), pair_row,
-        Channel("references"), dac_nmos, dac_pmos, Channel("dac"), array, Channel("inputs"),
+        res, Channel("resistors"), caps, Channel("banks"), near, far, Channel("stage"), nmos_row, Channel("bias"),
+        pair_row, Channel("pair"), Channel("references"), dac_nmos, dac_pmos, Channel("dac"), array, Channel("inputs"),
     ]
     accesses = {}
     for band in bands:
@@ -258,6 +262,8 @@ def main():
         for band in bands:
             if isinstance(band, Channel):
                 print(band.name, band.bottom, band.top, band.nets)
+            else:
+                print(band.name, band.bbox(), [(item.name, item.bbox().left, item.bbox().right) for item in band.items][:12])
         print("spines", block.spines)
     conflicts = canvas.conflicts()
     for layer, net, other, box in conflicts[:30]:

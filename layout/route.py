@@ -10,7 +10,7 @@ rows, the order of the elements and the side of every spine.
 
 import klayout.db as db
 
-from shapes import CUT, PAD, Element, stack
+from shapes import PAD, Element, stack
 
 TRACK = 300
 TRACK_PITCH = 700

@@ -15,18 +15,12 @@ PIN = 2
 LABEL = 25
 
 # Rules used by the drawing, in nm (a 5 nm grid)
-GRID = 5
 SPACE = {"metal1": 180, "metal2": 210, "metal3": 210, "metal4": 210, "metal5": 210, "topmetal1": 1640}
 WIDE_SPACE = {"metal1": 220, "metal2": 240, "metal3": 240, "metal4": 240, "metal5": 240}
 CUT = 190
 PAD = 380
 TOP_CUT = 420
 TOP_PAD = 1640
-
-
-def nm(um):
-    """um to nm on the 5 nm grid."""
-    return int(round(um * 1000 / GRID)) * GRID
 
 
 class Element:
