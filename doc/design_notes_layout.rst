@@ -57,3 +57,48 @@ Fix: the lines end on one Metal3 bus per bit below the fixed capacitor, so a
 bank brings six accesses to the channel. The rows that share a channel are
 then placed device by device, and a device moves right until its stubs clear
 the columns of the other side.
+
+Two dense rows stretched each other
+-----------------------------------
+
+The first floorplan let two rows of transistors face one channel from both
+sides, the PMOS row and the op-amp's NMOS above the bank channel, and the
+input pair under the DAC switches. Every stub of one row had to clear every
+column of the other, so the PMOS row grew to 185 um and the input-pair row to
+240 um, and the block to 383 um by 229 um.
+
+Fix: a channel is shared only where one side is sparse (the capacitors face
+the bank switches and loads). The other PMOS sit in a second row with a
+channel of their own, and each NMOS row faces its own channel. The block is
+now 284 um by 259 um. The wiring capacitance stayed near 3.6 pF in total,
+because the long tracks and the spines set most of it.
+
+The alone bench stalled in its operating point
+----------------------------------------------
+
+The integrator1_alone deck converged at the slow and fast corners in about a
+minute, and stalled in gmin stepping at typical for more than 12 minutes, with
+a singular-matrix warning at a node between two rppd segments.
+
+Cause: only the integrator's outputs and virtual grounds had nodesets, so
+Newton started the op-amp's inner nodes at 0 V.
+
+Fix: nodesets on the tail, the first-stage outputs and the CMFB node (0.3,
+0.6, 0.6 and 0.4 V), as the static error deck has. The typical run now takes
+19 s.
+
+The loops bench outgrew its time limit
+--------------------------------------
+
+On the schematic the loops bench took about 1.5 CPU minutes a corner. On the
+extracted integrator1 it took 29 CPU minutes at typical, and at slow it was
+stopped by the bench's 30-minute limit with 118 of its 128 tables written.
+
+Cause: the extracted netlist adds about 3,700 capacitors, most of them
+couplings between nets, and every one of the 64 AC analyses reorders and
+factors the complex matrix again (475 s of reordering and 950 s of factoring
+at typical). KLU, which would factor it faster, stops with 'out of memory' in
+these AC runs even without any nodeset.
+
+Fix: the loops bench gets 90 minutes. A quicker loop-gain method would
+remain to be found.

@@ -6,13 +6,13 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 
-import klayout.db as db  # noqa: E402
+import klayout.db as db
 
-from arrays import SEGMENT_PITCH, cap_bank, resistor_array, string_order  # noqa: E402
-from devices import Kit, capacitor, mos, pack, resistor, substrate, tap, well, well_box  # noqa: E402
-from netlist import flatten, subcircuits  # noqa: E402
-from route import COLUMN, Block, Channel, Row  # noqa: E402
-from shapes import Canvas, Element, label  # noqa: E402
+from arrays import SEGMENT_PITCH, cap_bank, resistor_array, string_order
+from devices import Kit, capacitor, mos, pack, resistor, substrate, tap, well, well_box
+from netlist import flatten, subcircuits
+from route import COLUMN, Block, Channel, Row
+from shapes import Canvas, Element, label
 
 ROOT = os.path.dirname(HERE)
 CIRCUITS = [os.path.join(ROOT, "circuits", name) for name in ("integrator1.sp", "ota1.sp", "capbank1.sp", "dac1.sp")]
@@ -157,10 +157,10 @@ def main():
     draw = Drawing(Kit(layout), devices)
     kit = draw.kit
 
-    # Upper part: the resistor array and the DAC switches
+    # Draw the resistor array and the DAC switches under it
     dac_nmos, dac_pmos, array = resistor_rows(draw)
 
-    # Capacitors: both banks outside, the op-amp's in the middle
+    # Place both banks outside and the op-amp's capacitors between them
     bank_p, groups_p = bank_parts(draw, "p")
     bank_n, groups_n = bank_parts(draw, "n")
     flip = db.Trans(db.Trans.M0)
@@ -171,13 +171,13 @@ def main():
     cap_items.append(bank_n.transformed(flip * db.Trans(db.Trans.M90)))
     place_spread(caps, cap_items, array.bbox())
 
-    # Op-amp resistors, three lines below the capacitors
+    # Stack the op-amp's resistors in three lines below the capacitors
     res = Row("resistors", ROW_GAP)
     lines = [[draw.resistor("xota.xrsa")], [draw.resistor("xota.xrsb")],
              [draw.resistor(name) for name in ("xota.xr_cas", "xota.xrdeg", "xota.xrza", "xota.xrzb")]]
     place_spread(res, [stacked("ota_resistors", lines)], array.bbox(), avoid=columns(caps, "down"))
 
-    # Next to the bank channel: the bank switches, the op-amp's loads and second stage
+    # Put the bank switches, the op-amp's loads and second stage next to the bank channel
     load_a = draw.mos("xota.xm5fa", 2)
     load_b = draw.mos("xota.xm5fb", 2)
     loads = [draw.mos("xota.xm6a"), load_a[0], load_b[0], load_b[1], load_a[1], draw.mos("xota.xm6b")]
@@ -187,7 +187,7 @@ def main():
     place_groups(near, [specs["nmos"], specs["switches"], group_spec(kit, "well", "ota_loads", loads, "vdd"),
                         mirrored["switches"], mirrored["nmos"]], array.bbox(), columns(caps, "up"), flip)
 
-    # Behind it, facing the op-amp's NMOS: the other PMOS and the bank inverters
+    # Put the other PMOS and the bank inverters behind them, facing a channel of their own
     pmos_rest = [
         draw.mos("xota.xm16"), draw.mos("xota.xm14"), draw.mos("xota.xm12a"), draw.mos("xota.xm12b"),
         draw.mos("xota.xm18"), draw.mos("xota.xsw_o1a"), draw.mos("xota.xsw_o1b"), draw.mos("xota.xsw_cmc"),
@@ -198,7 +198,7 @@ def main():
     place_groups(far, [specs["inverters"], group_spec(kit, "well", "ota_pmos", pmos_rest, "vdd"),
                        mirrored["inverters"]], array.bbox(), ())
 
-    # NMOS rows: output stage, bias and CMFB facing up, the input pair and cascodes facing down
+    # Give the output stage, bias and CMFB one NMOS row, and the input pair and cascodes another
     nmos_one = [
         draw.mos("xota.xm7a"), draw.mos("xota.xft_7a"), draw.mos("xota.xm0"), draw.mos("xota.xsw_ibn"),
         draw.mos("xota.xm15"), draw.mos("xota.xft_pb"), draw.mos("xota.xm17"), draw.mos("xota.xsw_cas"),
@@ -207,7 +207,8 @@ def main():
         draw.mos("xpdinvn"), draw.mos("xrstnp"), draw.mos("xrstnn"), draw.mos("xota.xft_7b"),
         draw.mos("xota.xm7b"),
     ]
-    # Input pair as a cross-coupled quad; the lower half is shifted so that its stubs pass the upper half
+
+    # Draw the input pair as a cross-coupled quad, its lower half shifted so that its stubs pass the upper half
     pair_a = draw.mos("xota.xm1a", 2)
     pair_b = draw.mos("xota.xm1b", 2)
     quad = Element("input_pair")
@@ -224,30 +225,26 @@ def main():
     nmos_row = Row("nmos", ROW_GAP)
     place_groups(nmos_row, [group_spec(kit, "substrate", "ota_nmos", nmos_one, "vss")], array.bbox(), ())
 
-
     missing = draw.missing()
     if missing:
         raise RuntimeError(f"devices not drawn: {missing[:8]} and {max(0, len(missing) - 8)} more")
 
+    # Stack the bands from the bottom and wire them
     bands = [
         res, Channel("resistors"), caps, Channel("banks"), near, far, Channel("stage"), nmos_row, Channel("bias"),
         pair_row, Channel("pair"), Channel("references"), dac_nmos, dac_pmos, Channel("dac"), array, Channel("inputs"),
     ]
-    accesses = {}
-    for band in bands:
-        if isinstance(band, Row):
-            for element in band.items:
-                for access in element.accesses:
-                    accesses.setdefault(access.net, []).append(access)
-    single = [net for net in ports if len(accesses.get(net, [])) == 1]
+    single = [net for net in ports if len(accesses_of(bands).get(net, [])) == 1]
     block = Block(bands, ports, single=single)
     wiring = block.wire()
-    accesses = {}
     for band in bands:
-        if isinstance(band, Row):
-            for element in band.items:
-                for access in element.accesses:
-                    accesses.setdefault(access.net, []).append(access)
+        if isinstance(band, Channel):
+            print(f"channel {band.name:10s} {band.bottom / 1000:6.1f} to {band.top / 1000:6.1f} um, "
+                  f"{len(band.nets)} tracks")
+        else:
+            print(f"row     {band.name:10s} {band.bbox().bottom / 1000:6.1f} to {band.bbox().top / 1000:6.1f} um, "
+                  f"{band.bbox().width() / 1000:.1f} um wide")
+    print(f"{len(block.spines)} spines")
 
     # Emit, label the ports and check the drawn metals
     canvas = Canvas(layout, cell)
@@ -255,16 +252,10 @@ def main():
         if isinstance(band, Row):
             for element in band.items:
                 canvas.emit(element)
+    accesses = accesses_of(bands)
     for port in ports:
         place_label(wiring, block, accesses, port)
     canvas.emit(wiring)
-    if os.environ.get("LAYOUT_DEBUG"):
-        for band in bands:
-            if isinstance(band, Channel):
-                print(band.name, band.bottom, band.top, band.nets)
-            else:
-                print(band.name, band.bbox(), [(item.name, item.bbox().left, item.bbox().right) for item in band.items][:12])
-        print("spines", block.spines)
     conflicts = canvas.conflicts()
     for layer, net, other, box in conflicts[:30]:
         print(f"conflict on {layer}: {net} / {other} at {box}")
@@ -314,12 +305,22 @@ def place_groups(row, specs, span, avoid, trans=None):
         x += box.right + GROUP_GAP
 
 
+def accesses_of(bands):
+    found = {}
+    for band in bands:
+        if isinstance(band, Row):
+            for element in band.items:
+                for access in element.accesses:
+                    found.setdefault(access.net, []).append(access)
+    return found
+
+
 def columns(row, side):
     return [access.x for element in row.items for access in element.accesses if access.side == side]
 
 
 def place_label(wiring, block, accesses, port):
-    """A port's label on its first track, or on the Metal4 pad of its only access."""
+    """A port's label at the left end of its first track, or on the Metal3 pad of its only access."""
     for band in block.bands:
         if isinstance(band, Channel) and port in band.tracks:
             label(wiring, port, 3, band.spans[port][0], band.tracks[port], 300)

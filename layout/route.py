@@ -1,12 +1,4 @@
-"""Rows, channels and spines of a drawn block
-
-A block is a stack of bands, rows of elements and channels between them.
-Every net gets one Metal3 track in each channel that it enters, and each
-access point drops a Metal4 stub (a Metal1 riser for the resistor array) to
-its track. A net that enters more than one channel also gets one Metal4
-spine beside the rows, which joins its tracks. The floorplan chooses the
-rows, the order of the elements and the side of every spine.
-"""
+"""Rows, channels and spines of a drawn block"""
 
 import klayout.db as db
 
@@ -56,7 +48,15 @@ class Channel:
 
 
 class Block:
-    """The bands from bottom to top, wired when stacked."""
+    """The bands from bottom to top, wired when stacked.
+
+    Every net gets one Metal3 track in each channel that it enters, and each
+    access drops a Metal4 stub (a Metal1 riser for the resistor array) to the
+    nearest channel on its side, through any rows between. A net that enters
+    more than one channel also gets a Metal4 spine beside the rows, on the
+    side where most of its accesses lie, which joins its tracks. The
+    floorplan chooses the rows and the order of the elements.
+    """
 
     def __init__(self, bands, ports, spines=None, single=()):
         self.bands = bands
