@@ -24,6 +24,12 @@ xm45 pop inn sb vss sg13_lv_nmos w=8u l=1u ng=1
 xm46 sb pdn tb vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm47 tb ibn vss vss sg13_lv_nmos w=2u l=1u ng=1
 
+* tie breaker
+* About 30 nA always drawn from pon, so the latch never starts from an exact tie
+* when both pairs are cut off at start-up (0.8 mV of input offset).
+xm50 pon ibn bleed vss sg13_lv_nmos w=0.15u l=20u ng=1
+xm51 bleed pdn vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * gate clock with pd
 xm3 clkn clk gate1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xm4 gate1 pdn vss vss sg13_lv_nmos w=2u l=0.13u ng=1

@@ -118,18 +118,40 @@ Fix: the servo's current is limited to 20 uA by a tanh, twice the largest
 DAC imbalance. Code 3 at the fast corner then converged, and codes 2 and 4
 gave the same frequencies to five digits.
 
-Open: the slow-corner tone run stops at node vdd
-------------------------------------------------
+The op-amps' outputs collapsed after power-down
+-----------------------------------------------
 
-In the whole sign-off run with the 0.5 ns maximum step, the wake runs finished
-at every corner, but the tone run at the slow corner stopped at 91 ns, 1.3 ns
-after a rising clock edge, with a timestep too small at node vdd. Every stop
-met so far names node vdd and falls at or just after a rising clock edge,
-when seven comparators start to evaluate and the clock buffer switches on the
-gated supply. The cause is not found. The settings tried so far change where
-the run stops rather than removing the stop, so the next step is to find the
-device whose evaluation fails at that instant (a run that saves every branch
-current around 91 ns at the slow corner) instead of tuning the simulator.
+The whole sign-off run on the circuits with the preamplifiers stopped the
+typical tone run at 91 ns and the typical wake run at 502 ns, each with a
+timestep too small at node vdd. Short runs of the tone deck (PD falling at
+40 ns, 400 ns long, schematic of every block) show what precedes such stops.
+At the slow corner both integrators' output common mode falls from 0.6 V to
+about 0.05 V between 70 and 180 ns, then overshoots to 1.1 V and settles
+near 380 ns. At typical the same happens about 100 ns earlier.
+
+Cause: in power-down the PMOS bias node pb of each op-amp is pulled to VDD.
+After release, 10 uA must discharge about 4 pF of load, mirror and diode gate,
+so pb and the cascode bias vcas, which is mirrored from pb, arrive after
+100 to 150 ns. The tail and the second-stage sinks are mirrored from ibn,
+which is up within about 15 ns. Until pb arrives the first stage cannot pull
+o1a and o1b down, the second stage has no pull-up, and the sinks pull both
+outputs to ground. The integrating capacitors drag the virtual grounds with
+them, the input pair loses its gate drive, and V2 sits at ground. Every
+preamplifier pair is then cut off, pop equals pon exactly, and the latches
+start from an exact tie, which Newton cannot always follow.
+
+Fix: each op-amp's pb diode runs at 40 uA instead of 10 uA (xm15 and xm16
+four times wider, the loads' current unchanged), so pb settles about 80 ns
+after release. At slow the outputs now recover by 240 ns instead of 380 ns,
+and at typical by 200 ns. Each comparator draws about 30 nA from pon through
+a long NMOS mirrored from its tail bias, so pop and pon differ by 1 to 2 mV
+even when both pairs are cut off, and the latch always has a side to fall
+to. Its input-referred offset is below 1 mV, the same on all seven
+comparators. A variant that also slaved the tail and sinks to pb through a
+PMOS-to-NMOS turn kept V1 near 0.5 V at slow but not V2, raised the fast
+corner's overshoot and moved the settled common mode by up to 90 mV, so it
+was not kept. The collapse is shorter but not gone; the wake row's 3 us
+leaves it room.
 
 Benches failed runs that had finished
 -------------------------------------
@@ -147,21 +169,18 @@ Fix: the warning is no longer counted. A run that does not recover still
 ends in an error, a timestep too small or a missing result, and each of
 those still fails the bench.
 
-Open: the quantizer's effective gain is about 0.4
-------------------------------------------------
+The quantizer's effective gain was about 0.4
+--------------------------------------------
 
-Reading the typical tone run's V2 at each rising clock edge against the
-decision that followed gives each comparator's threshold inside the running
+Reading the first circuit's typical tone run's V2 at each rising clock edge
+against the decision that followed gave the thresholds inside the running
 loop: about -188 and +184 mV for the +-75 mV comparators, -385 and +391 mV
-for +-150 mV, and beyond +-437 mV for +-225 mV. The zero threshold is right
-within 6 mV. The block bench ``quantizer_tran`` saw the same outward shift.
-With the quantizer's gain near 0.4 the loop drives V2 to 0.70 V between
-samples instead of 0.44 V.
+for +-150 mV, and beyond +-437 mV for +-225 mV, with the zero threshold right
+within 6 mV. With the quantizer's gain near 0.4 the loop drove V2 to 0.70 V
+between samples instead of 0.44 V.
 
-Suspected cause, not yet shown: when the comparators evaluate, their tails
-fall and kick charge into the gates. The reference taps sit on 2 pF each and
-barely move, but V2 is an op-amp output, so its common mode dips during the
-decision and the signal pair loses transconductance against the reference
-pair. The next step is a run that saves V2's common mode and the taps
-through one evaluation, then either a preamplifier or switched isolation in
-front of the signal pair, or a matched impedance on the reference side.
+Cause and fix: the latches' kickback pulled V2's common mode down during each
+decision. Each comparator now has a static preamplifier; the quantizer design
+notes give the details. The tone bench prints the worst threshold error of
+the running loop (row tone_threshold), with V2 taken through the zero
+comparator's preamplifier pole that it fits in the same run.

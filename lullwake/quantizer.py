@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from .coefficients import first_order
 from .signals import MeasurementError
 
 DESIGN_THRESHOLDS = tuple(0.075 * (bit - 3) for bit in range(7))
@@ -113,3 +114,57 @@ def delay(time, source, target, start, direction):
     entry = first_crossing(time, source, 0.0, direction, start)
     exit = first_crossing(time, target, 0.0, direction, entry)
     return exit - entry
+
+
+def lag_fit(time, source, target, constants, mask):
+    """Time constant and gain of the single pole that best maps source onto target where mask holds."""
+    time, source = _record(time, source, "lag fit")
+    target = np.asarray(target, dtype=float)
+    mask = np.asarray(mask, dtype=bool)
+    if target.shape != time.shape or mask.shape != time.shape or not np.all(np.isfinite(target)):
+        raise MeasurementError("lag fit: target and mask must match the record")
+    if mask.sum() < 20:
+        raise MeasurementError(f"lag fit: only {int(mask.sum())} usable points")
+    best = None
+    for constant in constants:
+        lagged = first_order(time, source, constant)[mask]
+        design = np.column_stack([lagged, np.ones_like(lagged)])
+        solution, residual, _, _ = np.linalg.lstsq(design, target[mask], rcond=None)
+        error = float(np.sum((design @ solution - target[mask]) ** 2))
+        if best is None or error < best[0]:
+            best = (error, float(constant), float(solution[0]))
+    _, constant, gain = best
+    if constant in (constants[0], constants[-1]):
+        raise MeasurementError(f"lag fit: best time constant {constant:g} s lies at the end of the search")
+    return constant, gain
+
+
+def loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, first, vdd, constants):
+    """Thresholds of the running loop, V2 taken through the preamplifier's fitted pole at each decision.
+
+    counts[n] is the thermometer count decided at the n-th rising clock edge after first_rise,
+    and the decisions from index first on are judged. The preamplifier output is fitted only
+    while the comparator clock is low, because the latch kicks it back while deciding.
+    """
+    time, v2 = _record(time, v2, "loop thresholds")
+    clock = np.asarray(clock, dtype=float)
+    counts = np.asarray(counts)
+    if clock.shape != time.shape or counts.ndim != 1:
+        raise MeasurementError("loop thresholds: clock and counts must match the record")
+    start = first_rise + first * period
+    stop = first_rise + counts.size * period
+    edges = crossings(time, clock, vdd / 2, "rise", start - 0.25 * period, stop - 0.25 * period)
+    expected = counts.size - first
+    if edges.size != expected:
+        raise MeasurementError(f"loop thresholds: found {edges.size} comparator clock edges, expected {expected}")
+    index = np.rint((edges - first_rise) / period).astype(int)
+    if np.any(index != np.arange(first, counts.size)) or np.any(np.abs(edges - first_rise - index * period) > 0.25 * period):
+        raise MeasurementError("loop thresholds: comparator clock edges lie off the clock grid")
+    quiet = (clock < vdd / 2) & (np.abs(preamp - np.median(preamp)) < 0.15)
+    constant, gain = lag_fit(time, v2, preamp, constants, quiet)
+    if gain <= 0:
+        raise MeasurementError(f"loop thresholds: preamplifier gain {gain:.3f} has the wrong sign")
+    levels = np.interp(edges, time, first_order(time, v2, constant))
+    bits = counts[first:, None] > np.arange(len(DESIGN_THRESHOLDS))[None, :]
+    estimates, errors, bracketed = thresholds(levels, bits)
+    return estimates, errors, bracketed, constant, gain

@@ -6,7 +6,7 @@ from . import decks, spice
 from .signals import MeasurementError, code_value, thermometer_count
 
 OUTPUTS = [f"d{bit}" for bit in range(7)]
-INTERNAL = ["v1p", "v1n", "v2p", "v2n"]
+INTERNAL = ["v1p", "v1n", "v2p", "v2n", "xquant.ckc", "xquant.xfront.xcomparator3.pop", "xquant.xfront.xcomparator3.pon"]
 SUPPLIES = ["vvdd", "vvrefp", "vvrefn"]
 GRID = 0.5e-9
 MAX_STEP = 0.5e-9

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from lullwake import quantizer
+from lullwake.coefficients import first_order
 from lullwake.signals import MeasurementError
 
 
@@ -128,3 +129,56 @@ def test_delay_of_a_shifted_ramp():
     assert quantizer.delay(time, source, target, 5e-9, "fall") == pytest.approx(1.2e-9, abs=1e-12)
     with pytest.raises(MeasurementError):
         quantizer.delay(time, source, target, 5e-9, "rise")
+
+
+def synthetic_loop(constant=1.2e-9, shift=None, sign=1):
+    """A running-loop record: V2, a preamplifier output one pole behind it, the comparator clock and the counts."""
+    period, first_rise, clocks = 20e-9, 50e-9, 300
+    time = np.arange(0, first_rise + clocks * period, 0.5e-9)
+    v2 = 0.3 * np.sin(2 * np.pi * 3.3e6 * time) + 0.1 * np.sin(2 * np.pi * 11.7e6 * time + 1)
+    lagged = first_order(time, v2, constant)
+    preamp = 2.5 * np.clip(lagged, -0.1, 0.1)
+    phase = (time - first_rise - 0.3e-9) % period
+    clock = np.where((time > first_rise) & (phase < period / 2), 1.2, 0.0)
+    edges = first_rise + 0.3e-9 + period * np.arange(clocks)
+    thresholds = np.array(quantizer.DESIGN_THRESHOLDS) + (0 if shift is None else shift)
+    counts = (np.interp(edges, time, sign * lagged)[:, None] > thresholds[None, :]).sum(axis=1)
+    return time, v2, clock, preamp, counts, first_rise, period
+
+
+CONSTANTS = np.arange(0.2e-9, 4.01e-9, 0.05e-9)
+
+
+def test_loop_thresholds_find_the_pole_and_a_shifted_threshold():
+    print("loop thresholds: a 1.2 ns pole and threshold 5 moved by 20 mV")
+    shift = np.zeros(7)
+    shift[5] = 0.020
+    time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(shift=shift)
+    estimates, errors, bracketed, constant, gain = quantizer.loop_thresholds(
+        time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
+    assert abs(constant - 1.2e-9) < 0.1e-9
+    assert abs(gain - 2.5) < 0.1
+    assert bracketed.all()
+    # The levels fall about 7 mV apart near a threshold, which bounds the resolution
+    assert abs(errors[5] - 0.020) < 0.007
+    assert np.delete(errors, 5).max() < 0.007
+
+
+def test_loop_thresholds_see_a_swapped_sign():
+    time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(sign=-1)
+    _, errors, _, _, _ = quantizer.loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
+    assert errors.max() > 0.1
+
+
+def test_loop_thresholds_refuse_missing_decisions():
+    time, v2, clock, preamp, counts, first_rise, period = synthetic_loop()
+    with pytest.raises(MeasurementError):
+        quantizer.loop_thresholds(time, v2, clock, preamp, np.append(counts, [3] * 5), first_rise, period, 100, 1.2, CONSTANTS)
+    with pytest.raises(MeasurementError):
+        quantizer.loop_thresholds(time, v2, clock * 0, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
+
+
+def test_lag_fit_refuses_a_pole_at_the_end_of_the_search():
+    time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(constant=3.9e-9)
+    with pytest.raises(MeasurementError):
+        quantizer.lag_fit(time, v2, preamp, CONSTANTS[:20], np.abs(preamp) < 0.15)
