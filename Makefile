@@ -3,7 +3,7 @@ CONFIG := signoff/lullwake.toml
 PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup test tone layout picture signoff pending clean
+.PHONY: setup test tone layout picture signoff pending crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,30 @@ signoff:
 
 pending:
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
+
+# Block benches at the crossed corners of crossings/lullwake.toml, outside CI
+CROSSINGS := crossings/lullwake.toml
+CROSSING_CORNERS := ss_cold_bcs ff_hot_low ff_wcs
+CROSSING_BENCHES := quantizer_tran ota1_ol ota2_ol ota1_offset comparator_tran dac_step bank_ron bias_op integrator1_alone
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench).$(corner).log))
+CROSSING_JOBS ?= 2
+
+# A failed run keeps its log and lets the others go on, so every result can be recorded
+crossings: layout
+	rm -rf build/crossings
+	@$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_RUNS)
+	@echo "crossings: figures"
+	@cat $(CROSSING_RUNS) | grep -E '^[a-z0-9_]+ [a-z0-9_]+: ' || true
+	@echo "crossings: runs that failed"
+	@grep -L -x 'exit 0' $(CROSSING_RUNS) || true
+
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "crossings: start $(basename $*) at $(patsubst .%,%,$(suffix $*))"
+	@OMP_NUM_THREADS=1 signoff sim $(CROSSINGS) $(basename $*) --corner $(patsubst .%,%,$(suffix $*)) -j 1 \
+		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
+	@mv $@.part $@
+	@echo "crossings: done $(basename $*) at $(patsubst .%,%,$(suffix $*)), $$(tail -1 $@)"
 
 clean:
 	rm -rf build
