@@ -11,7 +11,7 @@ xsw_ibn ibn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * fixed PMOS bias
 xm15 pb ibn ft_pb vss sg13_lv_nmos w=16u l=1u ng=4 ; 40 uA, so the load gates settle about 80 ns after PD falls
-xft_pb ft_pb pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xft_pb ft_pb pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; scaled with xm15, so its drop stays small
 xm16 pb pb vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ; 40 uA reference for the loads, same length
 xsw_pb pb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 

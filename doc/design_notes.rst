@@ -153,6 +153,13 @@ corner's overshoot and moved the settled common mode by up to 90 mV, so it
 was not kept. The collapse is shorter but not gone; the wake row's 3 us
 leaves it room.
 
+The first version kept the minimum-length footer under xm15 at 2 um. At
+40 uA its drop starved the pb diode, the loads lost current that the CMFB
+could not give back, and ``ota1_offset`` read an output common mode of
+0.735 V at typical (0.611 V before). The footer is now 8 um, four times as
+wide, and the same bench reads 0.608, 0.585 and 0.626 V at typical, slow and
+fast.
+
 Benches failed runs that had finished
 -------------------------------------
 
