@@ -167,3 +167,77 @@ A throwaway configuration showed that ``signoff run`` leaves out every bench
 that no ``[[spec]]`` row uses ("not run, as no row uses them"). The block
 benches and ``coefficients`` have no row, so a whole sign-off run does not
 run them. The run-time document gives the order in which it runs the others.
+
+The loops bench was slow on the extracted integrator1
+-----------------------------------------------------
+
+On the extracted integrator1 (about 8,000 equations, and 2,940 of its 3,761
+capacitors couple two signal nets) the loops bench took 12 to 13 CPU minutes
+a corner with the default sparse solver, against about 1.5 minutes on the
+schematic. The layout notes give 29 minutes at typical from an earlier run.
+
+Cause: every AC analysis reordered the complex matrix and factored it at each
+of its 61 frequencies, about 0.1 s a factorization. In the typical run the
+main session spent 400 s of its 723 s factoring AC points and 83 s
+reordering. Another 126 s went into loading the matrix, most of it for the
+2,407 nodesets, because ngspice visits every nodeset at each load of the
+first Newton iterations.
+
+KLU factors the same AC matrix in about 1 ms, but it had been set aside
+because the main session stopped with "doAnalyses: out of memory". With KLU,
+ngspice cannot create the diagonal entry that a nodeset needs ("The needed
+element doesn't exist in the matrix, but KLU mode cannot create a new
+element"), and the rppd model leaves no diagonal entry on its end nodes. A
+deck of two rppd segments in series with a nodeset on the net between them
+reproduces the stop, and a 1e15 ohm resistor from that net to ground cures
+it. The nets of the extracted integrator1 each carry such a resistor from the
+extraction, so only the 390 nets inside R2, the DAC2 units and the ladder
+were refused. Without any nodeset KLU runs, but each operating point then
+takes about 1,600 iterations.
+
+Fix: both sessions of the loops bench use KLU, and the main session keeps
+only the nodesets of the nets that reach a transistor terminal (342 of
+2,407). Newton still converges in about 15 iterations a code. The sweep is
+unchanged (20 points a decade from 2 MHz to 2 GHz, 64 AC analyses), so the
+bench prints the same figures.
+
+The table compares the bench of commit 628e37c (sparse solver) with the
+present one (KLU) on the same extracted netlists, each run measured with
+``/usr/bin/time`` (Python and ngspice), three runs at once. The present
+figures match those of ``signoff sim signoff/lullwake.toml loops --corner
+typical,slow,fast``. The lowest margin is at code 15 for every loop and
+corner, and every code of all four loops agrees between the two solvers
+within 0.0003 degree.
+
+.. list-table:: Lowest margins and CPU time, extracted integrator1
+   :header-rows: 1
+
+   * - corner
+     - pm1_min_deg, sparse and KLU
+     - pm2_min_deg, sparse and KLU
+     - pm_cm_min_deg, sparse and KLU
+     - CPU time, sparse
+     - CPU time, KLU
+   * - typical
+     - 67.999, 67.999
+     - 66.441, 66.441
+     - 56.891, 56.891
+     - 731 s
+     - 62 s
+   * - slow
+     - 67.426, 67.426
+     - 68.987, 68.987
+     - 60.819, 60.818
+     - 791 s
+     - 70 s
+   * - fast
+     - 65.469, 65.469
+     - 64.790, 64.790
+     - 48.068, 48.068
+     - 724 s
+     - 64 s
+
+On the schematic, ``signoff sim signoff/lullwake.toml loops --corner typical
+--schematic`` now takes 42 s of CPU time, against 69 s for the bench before. The trim search in ``lullwake/trim.py`` still runs
+its main session on the sparse solver, so the ugf bench's 18 searches on the
+extracted integrator1 do not gain from this yet.

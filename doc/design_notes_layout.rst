@@ -97,8 +97,9 @@ stopped by the bench's 30-minute limit with 118 of its 128 tables written.
 Cause: the extracted netlist adds about 3,700 capacitors, most of them
 couplings between nets, and every one of the 64 AC analyses reorders and
 factors the complex matrix again (475 s of reordering and 950 s of factoring
-at typical). KLU, which would factor it faster, stops with 'out of memory' in
-these AC runs even without any nodeset.
+at typical). KLU, which would factor it faster, stopped with 'out of memory'
+in these AC runs.
 
-Fix: the loops bench gets 90 minutes. A quicker loop-gain method would
-remain to be found.
+Fix: the loops bench first got 90 minutes. It now runs on KLU with nodesets
+on the transistor nets only, in about 1 CPU minute a corner, and its limit is
+15 minutes. The benches' design notes give the cause of the KLU stop.

@@ -82,11 +82,16 @@ whole-modulator benches are given for comparison.
      - 36 s
      - 32 s
      - each of 6 points a corner, search included
-   * - loops
+   * - loops, schematic
      - 69 s
      - 92 s
      - 88 s
      - one session, 64 AC analyses (22 to 32 min before)
+   * - loops, extracted integrator1
+     - 62 s
+     - 70 s
+     - 64 s
+     - KLU, three runs at once (731, 791 and 724 s with the sparse solver)
    * - tone
      - 25.0 min
      - stopped at 151 ns
@@ -112,6 +117,13 @@ loop filter takes about 800 Newton iterations from the guessed state, so a
 short first session solves it once at code 15 and writes its node voltages,
 and the main session starts every code from them as nodesets. Each code then
 converges in about 14 iterations. The design notes give the details.
+
+The loops bench runs both sessions with KLU. On the extracted integrator1 an
+AC analysis with the default sparse solver takes about 8 s, against 0.3 s
+with KLU. KLU refuses a nodeset on a net that joins only rppd ends, so the
+main session sets nodesets only on the nets that reach a transistor, which
+also shortens every load of the first iterations. The trim search still uses
+the sparse solver in its main session.
 
 Transient without node shunts
 -----------------------------

@@ -135,3 +135,43 @@ def test_break_sense_finds_the_flattened_sense_net():
     opened = loops.break_sense(loops.subcircuit(FLAT, "integ"), "xota_cms")
     assert "X2 xota_cmc xota_cms_amp xota_tcma vss sg13_lv_nmos w=5u l=1u" in opened
     assert "vsense xota_cms xota_cms_amp dc 0 ac 0" in opened
+
+
+HIERARCHY = """* nodeset nets
+.subckt stage in out bias vdd vss params: w=1u
+xm1 out in vss vss sg13_lv_nmos w=2u l=0.5u
+xm2 out bias vdd vdd sg13_lv_pmos w=2u l=0.5u
+xr1 out mid vss rppd w=0.5u l=10u
+xr2 mid tap vss rppd w=0.5u l=10u
+c1 tap vss 10f
+.ends stage
+vdd vdd 0 1.2
+xa a b nb vdd 0 stage
+bhold 0 xa.mid i = 1u
+"""
+
+
+def test_transistor_nets_follow_the_ports_up():
+    nets = loops.transistor_nets(loops.logical_lines(HIERARCHY))
+    assert nets == {"a", "b", "nb", "vdd", "0"}
+    with pytest.raises(MeasurementError):
+        loops.transistor_nets(loops.logical_lines(HIERARCHY.replace("xa a b nb vdd 0", "xa a b nb vdd")))
+
+
+def test_klu_nodesets_keep_only_transistor_nets():
+    lines = loops.logical_lines(HIERARCHY)
+    nodesets = "\n".join([".nodeset v(b)=0.4", ".nodeset v(xa.mid)=0.3", ".nodeset v(xa.tap)=0.2", ".nodeset v(nb)=0.7"])
+    assert loops.klu_nodesets(nodesets, lines) == ".nodeset v(b)=0.4\n.nodeset v(nb)=0.7"
+    with pytest.raises(MeasurementError):
+        loops.klu_nodesets(".nodeset v(xa.mid)=0.3", lines)
+    with pytest.raises(MeasurementError):
+        loops.klu_nodesets(".nodeset v(b=0.4", lines)
+
+
+def test_expanded_reads_includes(tmp_path):
+    (tmp_path / "stage.sp").write_text(HIERARCHY)
+    lines = loops.expanded(f"* top\n.include {tmp_path / 'stage.sp'}\nxb c d nd vdd 0 stage\n")
+    assert "xb c d nd vdd 0 stage" in lines and ".ends stage" in lines
+    assert "xb.mid" not in loops.transistor_nets(lines) and "d" in loops.transistor_nets(lines)
+    with pytest.raises(MeasurementError):
+        loops.expanded(f".include {tmp_path / 'absent.sp'}\n")
