@@ -1,6 +1,7 @@
 """Capacitor-bank trim search"""
 
 from . import decks, spice
+from .netlist import expanded, klu_nodesets
 from .signals import MeasurementError
 
 SEARCH_TEMP = 27
@@ -96,13 +97,16 @@ def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
     From the guessed state an operating point of the loop filter takes about
     800 Newton iterations with gmin stepping. A short session therefore
     solves it once and writes its node voltages, and the main session sets
-    them all as nodesets, so that each code's point takes a few iterations.
+    them as nodesets, so that each code's point takes a few iterations. Both
+    sessions use KLU, which factors the extracted integrator's AC matrix about
+    twenty times faster than the default solver. KLU cannot take a nodeset on
+    a net that joins only rppd ends, so the main session keeps the nodesets on
+    transistor nets alone.
     """
-    # KLU is quicker, but stops with 'out of memory' once a nodeset names a
-    # node between two rppd segments, so only the first session uses it
     guess = "\n".join([netlist, nodesets(env.params["vcm"]), ".options klu"])
     start = spice.operating_point(guess, env.folder, f"{name}_start")
-    return spice.run("\n".join([netlist, start, control]), env.folder, name, timeout)
+    kept = klu_nodesets(start, expanded(netlist))
+    return spice.run("\n".join([netlist, kept, ".options klu", control]), env.folder, name, timeout)
 
 
 def parse_ugf(log, codes):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import loops
+from lullwake import netlist
 from lullwake.signals import MeasurementError
 
 INTEGRATOR = """* integrator test
@@ -152,26 +153,26 @@ bhold 0 xa.mid i = 1u
 
 
 def test_transistor_nets_follow_the_ports_up():
-    nets = loops.transistor_nets(loops.logical_lines(HIERARCHY))
+    nets = netlist.transistor_nets(netlist.logical_lines(HIERARCHY))
     assert nets == {"a", "b", "nb", "vdd", "0"}
     with pytest.raises(MeasurementError):
-        loops.transistor_nets(loops.logical_lines(HIERARCHY.replace("xa a b nb vdd 0", "xa a b nb vdd")))
+        netlist.transistor_nets(netlist.logical_lines(HIERARCHY.replace("xa a b nb vdd 0", "xa a b nb vdd")))
 
 
 def test_klu_nodesets_keep_only_transistor_nets():
-    lines = loops.logical_lines(HIERARCHY)
+    lines = netlist.logical_lines(HIERARCHY)
     nodesets = "\n".join([".nodeset v(b)=0.4", ".nodeset v(xa.mid)=0.3", ".nodeset v(xa.tap)=0.2", ".nodeset v(nb)=0.7"])
-    assert loops.klu_nodesets(nodesets, lines) == ".nodeset v(b)=0.4\n.nodeset v(nb)=0.7"
+    assert netlist.klu_nodesets(nodesets, lines) == ".nodeset v(b)=0.4\n.nodeset v(nb)=0.7"
     with pytest.raises(MeasurementError):
-        loops.klu_nodesets(".nodeset v(xa.mid)=0.3", lines)
+        netlist.klu_nodesets(".nodeset v(xa.mid)=0.3", lines)
     with pytest.raises(MeasurementError):
-        loops.klu_nodesets(".nodeset v(b=0.4", lines)
+        netlist.klu_nodesets(".nodeset v(b=0.4", lines)
 
 
 def test_expanded_reads_includes(tmp_path):
     (tmp_path / "stage.sp").write_text(HIERARCHY)
-    lines = loops.expanded(f"* top\n.include {tmp_path / 'stage.sp'}\nxb c d nd vdd 0 stage\n")
+    lines = netlist.expanded(f"* top\n.include {tmp_path / 'stage.sp'}\nxb c d nd vdd 0 stage\n")
     assert "xb c d nd vdd 0 stage" in lines and ".ends stage" in lines
-    assert "xb.mid" not in loops.transistor_nets(lines) and "d" in loops.transistor_nets(lines)
+    assert "xb.mid" not in netlist.transistor_nets(lines) and "d" in netlist.transistor_nets(lines)
     with pytest.raises(MeasurementError):
-        loops.expanded(f".include {tmp_path / 'absent.sp'}\n")
+        netlist.expanded(f".include {tmp_path / 'absent.sp'}\n")
