@@ -47,13 +47,13 @@ def main():
     # Thresholds in the running loop, V2 through the zero comparator's preamplifier pole
     table = run.table
     preamp = table["xquant.xfront.xcomparator3.pop"] - table["xquant.xfront.xcomparator3.pon"]
-    estimates, errors, bracketed, constant, gain = quantizer.loop_thresholds(
+    estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
         run.time, table["v2p"] - table["v2n"], table["xquant.ckc"], preamp, run.counts[:FIT_LAST + 1],
         FIRST_RISE, decks.CLOCK_PERIOD, FIT_FIRST, env.vdd, PREAMP_CONSTANTS)
     spice.progress(f"preamplifier pole {constant * 1e9:.2f} ns, gain {gain:.2f}")
     for bit in range(len(estimates)):
         spice.progress(f"threshold {bit}: {estimates[bit] * 1e3:7.1f} mV, error {errors[bit] * 1e3:5.1f} mV"
-                       + ("" if bracketed[bit] else ", never crossed"))
+                       + (f", levels bracket it within {widths[bit] * 1e3:.1f} mV" if bracketed[bit] else ", never crossed"))
     print(f"preamp_pole_ns = {constant * 1e9:.3f}")
     if bracketed.all():
         print(f"threshold_error_mv = {errors.max() * 1e3:.2f}")

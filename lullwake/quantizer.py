@@ -6,6 +6,7 @@ from .coefficients import first_order
 from .signals import MeasurementError
 
 DESIGN_THRESHOLDS = tuple(0.075 * (bit - 3) for bit in range(7))
+LINEAR_V2 = 0.04
 
 
 def _record(time, values, name):
@@ -144,7 +145,8 @@ def loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, first, 
 
     counts[n] is the thermometer count decided at the n-th rising clock edge after first_rise,
     and the decisions from index first on are judged. The preamplifier output is fitted only
-    while the comparator clock is low, because the latch kicks it back while deciding.
+    while the comparator clock is low, because the latch kicks it back while deciding, and
+    only while V2 is within the preamplifier's linear range.
     """
     time, v2 = _record(time, v2, "loop thresholds")
     clock = np.asarray(clock, dtype=float)
@@ -160,11 +162,12 @@ def loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, first, 
     index = np.rint((edges - first_rise) / period).astype(int)
     if np.any(index != np.arange(first, counts.size)) or np.any(np.abs(edges - first_rise - index * period) > 0.25 * period):
         raise MeasurementError("loop thresholds: comparator clock edges lie off the clock grid")
-    quiet = (clock < vdd / 2) & (np.abs(preamp - np.median(preamp)) < 0.15)
+    quiet = (clock < vdd / 2) & (np.abs(v2) < LINEAR_V2)
     constant, gain = lag_fit(time, v2, preamp, constants, quiet)
     if gain <= 0:
         raise MeasurementError(f"loop thresholds: preamplifier gain {gain:.3f} has the wrong sign")
     levels = np.interp(edges, time, first_order(time, v2, constant))
     bits = counts[first:, None] > np.arange(len(DESIGN_THRESHOLDS))[None, :]
     estimates, errors, bracketed = thresholds(levels, bits)
-    return estimates, errors, bracketed, constant, gain
+    widths = np.array([bracket_width(levels, bits, bit) if bracketed[bit] else np.nan for bit in range(len(estimates))])
+    return estimates, errors, bracketed, widths, constant, gain

@@ -154,11 +154,12 @@ def test_loop_thresholds_find_the_pole_and_a_shifted_threshold():
     shift = np.zeros(7)
     shift[5] = 0.020
     time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(shift=shift)
-    estimates, errors, bracketed, constant, gain = quantizer.loop_thresholds(
+    estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
         time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
     assert abs(constant - 1.2e-9) < 0.1e-9
     assert abs(gain - 2.5) < 0.1
     assert bracketed.all()
+    assert np.all(widths < 0.015)
     # The levels fall about 7 mV apart near a threshold, which bounds the resolution
     assert abs(errors[5] - 0.020) < 0.007
     assert np.delete(errors, 5).max() < 0.007
@@ -166,7 +167,7 @@ def test_loop_thresholds_find_the_pole_and_a_shifted_threshold():
 
 def test_loop_thresholds_see_a_swapped_sign():
     time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(sign=-1)
-    _, errors, _, _, _ = quantizer.loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
+    _, errors, _, _, _, _ = quantizer.loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
     assert errors.max() > 0.1
 
 
