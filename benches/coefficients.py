@@ -1,6 +1,8 @@
 """Loop filter coefficients from a one-clock DAC pulse"""
 
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -33,9 +35,22 @@ bservo2p 0 xint2.yp i = 20u * tanh(v(servo2) / 20m)
 bservo2n xint2.yn 0 i = 20u * tanh(v(servo2) / 20m)
 """
 
-NODESETS = (".nodeset v(v1p)=0.6 v(v1n)=0.6 v(v2p)=0.6 v(v2n)=0.6 v(xint1.xp)=0.6 v(xint1.xn)=0.6\n"
+OTA1_START = {"tail": 0.3, "o1a": 0.6, "o1b": 0.6, "cmn": 0.4}
+
+
+def nodesets(netlist):
+    """Starting levels of both integrators, the servos and the op-amps' inner nodes.
+
+    A drawn integrator 1 comes flat from extraction, where OTA1's inner nodes
+    are named xota_NODE instead of xota.NODE.
+    """
+    text = Path(netlist).read_text()
+    flat = re.search(r"(?im)^\s*\.subckt\s+ota1\s", text) is None
+    separator = "_" if flat else "."
+    ota1 = " ".join(f"v(xint1.xota{separator}{node})={level:g}" for node, level in OTA1_START.items())
+    return (".nodeset v(v1p)=0.6 v(v1n)=0.6 v(v2p)=0.6 v(v2n)=0.6 v(xint1.xp)=0.6 v(xint1.xn)=0.6\n"
             "+ v(xint2.yp)=0.6 v(xint2.yn)=0.6 v(servo1)=0 v(servo2)=0 v(servo1_in)=0 v(servo2_in)=0\n"
-            "+ v(xint1.xota.tail)=0.3 v(xint1.xota.o1a)=0.6 v(xint1.xota.o1b)=0.6 v(xint1.xota.cmn)=0.4\n"
+            f"+ {ota1}\n"
             "+ v(xint2.xota.tail)=0.15")
 
 
@@ -88,7 +103,7 @@ def deck(env, trim1, trim2):
         "* loop filter pulse response",
         env.header.read_text(),
         f".include {env.netlist}",
-        decks.parents(env.root),
+        decks.parents(env.root, env.netlist),
         "* supplies and references",
         f"vvdd vdd_src 0 {vdd:g}",
         "rvdd vdd_src vdd 0.5",
@@ -143,7 +158,7 @@ def deck(env, trim1, trim2):
         "iacp 0 xint2.yp dc 0 ac 1u",
         "iacn xint2.yn 0 dc 0 ac 1u",
         SERVO,
-        NODESETS,
+        nodesets(env.netlist),
         latch_nodesets(vdd),
         flip_flop_states(vdd),
         ".save " + " ".join(f"v({name})" for name in SAVED),

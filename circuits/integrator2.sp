@@ -18,8 +18,8 @@ xota yn yp outp outn vcm ibn pd vdd vss ota2
 * trimmed feedback capacitors with the zero resistor
 xbankp yp zp t0 t1 t2 t3 vdd vss capbank2
 xbankn yn zn t0 t1 t2 t3 vdd vss capbank2
-xrzp zp outp vss rppd w=0.5u l=41.07u ; Rz = 21.0 kohm, direct DAC2 path to the quantizer
-xrzn zn outn vss rppd w=0.5u l=41.07u
+xrzp zp outp vss rppd w=0.5u l=37.82u ; Rz = 19.35 kohm, direct DAC2 path to the quantizer
+xrzn zn outn vss rppd w=0.5u l=37.82u
 
 * feedback DAC, outp sources into the positive side
 xdac yp yn vrefp vrefn

@@ -99,11 +99,12 @@ made them; ``signoff sim`` ran each bench.
      - low
      - DAC2 stated in absolute terms, Ru2 = 9.70 R2 (built as 29 segments of
        R2/3, 9.67 R2).
-     - ``coefficients`` at typical (TRIM1 and TRIM2 at code 7, one-clock
-       DAC pulse, both integrators on transistors): l[1] to l[5] = 1.514,
-       2.691, 3.686, 4.661 and 5.636 against 2, 3, 4, 5 and 6, worst error
-       24%, so the 2% check fails. V1 follows design (w1 = 0.401), and the
-       loss is in the second integrator: its response to the DAC2 step lags
-       by about 4 ns (DAC2's 1.1 ns and a closed-loop rise of about 2.5 ns),
-       an excess loop delay of 0.2 T that the plan assumed to be under 1 ns.
-       Listed in ``signoff/pending``.
+     - ``coefficients`` at typical with ``--schematic`` (trim codes from the
+       search, TRIM1 7 and TRIM2 7, one-clock pulse through the real
+       flip-flop and driver, read at the latch), Rz 19.35 kohm and DAC2
+       units of 28 segments (9.33 R2): l[1] to l[5] = 1.954, 3.065, 4.011,
+       4.974 and 5.935 against 2, 3, 4, 5 and 6, worst error -2.3% against
+       2%. The step through Rz has not settled at the latch by the second
+       sample, and OTA2's lag is the excess loop delay that the plan assumed
+       to be under 1 ns. The design notes give every run. Listed in
+       ``signoff/pending``.

@@ -1,5 +1,7 @@
 """Capacitor-bank trim search"""
 
+import math
+
 from . import decks, spice
 from .signals import MeasurementError
 
@@ -13,9 +15,17 @@ START_CODE = 15
 SESSION_LIMIT = 1800
 
 # The search only ranks codes 4.5% apart, so ten points a decade serve; a
-# single held code is measured on the fine sweep.
-COARSE = "dec 10 1meg 20meg"
-FINE = "dec 100 1meg 20meg"
+# single held code is measured on the fine sweep. Both sweeps hold 1 MHz as
+# an inner point.
+COARSE = "dec 10 100k 20meg"
+FINE = "dec 100 100k 20meg"
+
+# Integrator 2 is trimmed to its integrator slope, |imag(H2)| at 1 MHz times
+# 1 MHz, against 1/(2 pi R2 C2). Read at its unity-gain point instead, OTA2's
+# lag turns part of Rz's real response into imaginary part, and the reading
+# came out 14% high. At 1 MHz that share is about 0.25%, and the finite-gain
+# pole lies far below.
+SLOPE_FREQUENCY = 1e6
 
 # A bench servo holds each integrator's differential dc point with the loop
 # open. It feeds the virtual grounds through a 1 s low-pass, so it leaves the
@@ -82,8 +92,8 @@ def ugf_control(vdd, pairs, sweep=COARSE):
             "let h2 = (v(v2p) - v(v2n)) / (v(v1p) - v(v1n))",
             "let h2c = abs(imag(h2))",
             "meas ac ugf1 when h1db = 0",
-            "meas ac ugf2 when h2c = 1",
-            f"echo \"code {index} ugf1 $&ugf1 ugf2 $&ugf2\"",
+            f"meas ac imag2 find h2c at={SLOPE_FREQUENCY:g}",
+            f"echo \"code {index} ugf1 $&ugf1 imag2 $&imag2\"",
             "destroy all",
         ]
     lines += ["rusage all", ".endc", ".end", ""]
@@ -106,15 +116,21 @@ def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
 
 
 def parse_ugf(log, codes):
-    """Each code's two unity-gain frequencies from the search log."""
+    """Each code's integrator 1 unity-gain frequency and integrator 2 slope frequency from the search log.
+
+    The slope frequency is |imag(H2)| at SLOPE_FREQUENCY times that frequency.
+    """
     found = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 6 and words[0] == "code" and words[2] == "ugf1" and words[4] == "ugf2":
+        if len(words) == 6 and words[0] == "code" and words[2] == "ugf1" and words[4] == "imag2":
             try:
-                found[int(words[1])] = (float(words[3]), float(words[5]))
+                ugf1, imag2 = float(words[3]), float(words[5])
+                found[int(words[1])] = (ugf1, imag2 * SLOPE_FREQUENCY)
             except ValueError:
                 raise MeasurementError(f"trim search: unreadable line '{line}'") from None
+            if not (math.isfinite(ugf1) and math.isfinite(imag2)) or ugf1 <= 0 or imag2 <= 0:
+                raise MeasurementError(f"trim search: unusable values in '{line}'")
     missing = [code for code in codes if code not in found]
     if missing:
         raise MeasurementError(f"trim search: no result for codes {missing}")
@@ -146,7 +162,8 @@ def search(env):
                 "trim_search")
     found = parse_ugf(log, CODES)
     for code in CODES:
-        spice.progress(f"code {code:2d}: integrator1 {found[code][0] / 1e6:.3f} MHz, integrator2 {found[code][1] / 1e6:.3f} MHz")
+        spice.progress(f"code {code:2d}: integrator1 {found[code][0] / 1e6:.3f} MHz, "
+                       f"integrator2 slope {found[code][1] / 1e6:.3f} MHz")
     trim1, trim2 = choose(found)
     spice.progress(f"chosen TRIM1 {trim1}, TRIM2 {trim2}")
     return trim1, trim2, found

@@ -103,7 +103,8 @@ def test_search_deck_runs_every_code_in_one_session(tmp_path):
     text = netlist + control
     assert netlist.startswith("* trim search") and ".control" not in netlist and control.count(".control") == 1
     assert sum(1 for line in text.splitlines() if line.startswith("ac ")) == 16
-    assert 'echo "code 15 ugf1 $&ugf1 ugf2 $&ugf2"' in text
+    assert 'echo "code 15 ugf1 $&ugf1 imag2 $&imag2"' in text
+    assert "meas ac imag2 find h2c at=1e+06" in text
     assert "rshunt" not in text
 
 
@@ -149,3 +150,16 @@ def test_transient_deck_loads_no_node_with_a_shunt(tmp_path):
     assert "rshunt" not in text and "gshunt" not in text
     assert ".options reltol=1e-3 klu" in text
     assert ".tran 5e-10 2.5e-07 0 5e-10" in text
+
+
+def test_pulse_deck_names_ota1_nodes_as_the_netlist_has_them(tmp_path):
+    from benches import coefficients
+    print("hierarchical integrator 1, then a drawn one")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota1 inp inn outp outn\n.ends ota1\n.subckt integrator1 inp inn\nxota a b c d ota1\n.ends\n")
+    text = coefficients.nodesets(netlist)
+    assert "v(xint1.xota.tail)=0.3" in text and "xota_" not in text
+    netlist.write_text(".subckt integrator1 inp inn\nX0 xota_d1a xn xota_tail vss sg13_lv_nmos w=9u l=2.5u\n.ends\n")
+    text = coefficients.nodesets(netlist)
+    assert "v(xint1.xota_tail)=0.3" in text and "v(xint1.xota_cmn)=0.4" in text and "xota." not in text.split("xint2")[0]
+    assert "v(xint2.xota.tail)=0.15" in text

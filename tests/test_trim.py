@@ -1,5 +1,7 @@
 """Trim search parsing and choice"""
 
+import math
+
 import pytest
 
 from lullwake import decks, trim
@@ -13,12 +15,41 @@ def test_closest_picks_nearest_in_both_orders():
 
 
 def test_parse_reads_each_code_and_refuses_gaps():
-    log = "noise\ncode 0 ugf1 3.1e6 ugf2 6.4e6\ncode 1 ugf1 3.0e6 ugf2 6.3e6\n"
-    assert trim.parse_ugf(log, [0, 1]) == {0: (3.1e6, 6.4e6), 1: (3.0e6, 6.3e6)}
-    with pytest.raises(MeasurementError):
+    print("two codes, integrator 2 read as |imag(H2)| at 1 MHz")
+    log = "noise\ncode 0 ugf1 3.1e6 imag2 6.4\ncode 1 ugf1 3.0e6 imag2 6.3\n"
+    found = trim.parse_ugf(log, [0, 1])
+    assert found[0] == pytest.approx((3.1e6, 6.4e6))
+    assert found[1] == pytest.approx((3.0e6, 6.3e6))
+    with pytest.raises(MeasurementError, match="no result for codes"):
         trim.parse_ugf(log, [0, 1, 2])
+
+
+@pytest.mark.parametrize("line", [
+    "code 0 ugf1 3.1e6x imag2 6.4",
+    "code 0 ugf1 3.1e6 imag2 6.4e",
+    "code 0 ugf1 3.1e6 imag2 nan",
+    "code 0 ugf1 3.1e6 imag2 -6.4",
+    "code 0 ugf1 3.1e6 imag2 0",
+])
+def test_parse_refuses_garbled_values(line):
     with pytest.raises(MeasurementError):
-        trim.parse_ugf("code 0 ugf1 3.1e6x ugf2 6.4e6\n", [0])
+        trim.parse_ugf(line + "\n", [0])
+
+
+def test_parse_ignores_the_old_unity_gain_line():
+    print("a line with ugf2 instead of imag2 is not a result")
+    with pytest.raises(MeasurementError, match="no result for codes"):
+        trim.parse_ugf("code 0 ugf1 3.1e6 ugf2 6.4e6\n", [0])
+
+
+def test_slope_frequency_is_where_the_sweeps_hold_a_point():
+    for sweep in (trim.COARSE, trim.FINE):
+        kind, points, start, stop = sweep.split()
+        start = float(start.replace("k", "e3").replace("meg", "e6"))
+        stop = float(stop.replace("meg", "e6"))
+        assert kind == "dec" and start < trim.SLOPE_FREQUENCY < stop
+        assert (int(points) * math.log10(trim.SLOPE_FREQUENCY / start)) == pytest.approx(
+            round(int(points) * math.log10(trim.SLOPE_FREQUENCY / start)))
 
 
 def test_bits_order_is_least_significant_first():
@@ -45,6 +76,19 @@ def test_choose_takes_each_bank_from_its_own_integrator():
     swapped = {code: (pair[1] * decks.DESIGN_UGF1 / decks.DESIGN_UGF2, pair[0] * decks.DESIGN_UGF2 / decks.DESIGN_UGF1)
                for code, pair in found.items()}
     assert trim.choose(swapped) == (8, 7)
+
+
+def test_choose_takes_integrator2_from_its_slope():
+    print("integrator 2 slope frequencies from imag(H2) at 1 MHz, design between codes 7 and 8")
+    imag = {7: 1.02 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY, 8: 0.975 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY}
+    for order in ((7, 8), (8, 7)):
+        log = "".join(f"code {code} ugf1 {decks.DESIGN_UGF1 * (1 + 0.01 * code):g} imag2 {imag[code]:.6g}\n"
+                      for code in order)
+        found = trim.parse_ugf(log, [7, 8])
+        assert trim.closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2) == 7
+    imag = {7: 1.03 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY, 8: 0.98 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY}
+    found = trim.parse_ugf("".join(f"code {code} ugf1 3e6 imag2 {imag[code]:.6g}\n" for code in (8, 7)), [7, 8])
+    assert trim.closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2) == 8
 
 
 def test_choose_fails_at_either_end_of_a_bank():
