@@ -162,6 +162,10 @@ def deck(env, trim1, trim2):
         latch_nodesets(vdd),
         flip_flop_states(vdd),
         ".save " + " ".join(f"v({name})" for name in SAVED),
+        # KLU, as in the modulator transients: the default solver took more than
+        # 40 minutes on the extracted first integrator. Every nodeset and .ic
+        # above names a transistor net, which KLU needs.
+        ".options klu",
         ".control",
         "set noaskquit",
         "set wr_singlescale",

@@ -69,8 +69,14 @@ bservop xint1.xp 0 i = -20u * tanh((v(v1p) - v(v1n) - v1_mean) / 20m)
 bservon 0 xint1.xn i = -20u * tanh((v(v1p) - v(v1n) - v1_mean) / 20m)
 
 * start Newton at the intended state
-.nodeset v(v1p)=0.49 v(v1n)=0.71 v(xint1.xp)=0.6 v(xint1.xn)=0.6 v(xint1.xota.tail)=0.3
-+ v(xint1.xota.o1a)=0.6 v(xint1.xota.o1b)=0.6 v(xint1.xota.cmn)=0.4
+* The op-amp's inner nodes are named xota.tail in the schematic and xota_tail in
+* the extracted netlist. Both are listed, and ngspice ignores the pair that is
+* absent with a warning. KLU solves the extracted netlist in seconds where the
+* default solver took minutes.
+.nodeset v(v1p)=0.49 v(v1n)=0.71 v(xint1.xp)=0.6 v(xint1.xn)=0.6
++ v(xint1.xota.tail)=0.3 v(xint1.xota.o1a)=0.6 v(xint1.xota.o1b)=0.6 v(xint1.xota.cmn)=0.4
++ v(xint1.xota_tail)=0.3 v(xint1.xota_o1a)=0.6 v(xint1.xota_o1b)=0.6 v(xint1.xota_cmn)=0.4
+.options klu
 
 .control
 * servo current at codes 5 and 6
