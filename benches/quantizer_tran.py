@@ -16,7 +16,9 @@ RAMP_STEP = 0.006
 SERVO_GAIN = 1.0
 DAC_CANCEL = -0.062
 SWEEP = 100e-9
-TAIL_CLOCKS = 2
+# V2 lags the last sweep at the slow corner, so four clocks give every unit time
+# to turn off: with two, a mismatch sample kept unit 0 on at -223 mV.
+TAIL_CLOCKS = 4
 TAIL_WAIT = 85e-9
 PD_HOLD = 140e-9
 READ_OFFSET = 19e-9
@@ -32,7 +34,7 @@ def timeline():
     """Times of the ramp's rising edges, the three sweeps, the two last clocks and power-down.
 
     With the clock held low, V2 sweeps down, up and down again across every threshold;
-    the last sweep ends with two clocks that take the code back to 0.
+    the last sweep ends with four clocks that take the code back to 0.
     """
     edges = FIRST_RISE + PERIOD * np.arange(CLOCKS)
     jumps = FIRST_RISE + PERIOD * CLOCKS + SWEEP * np.arange(3)

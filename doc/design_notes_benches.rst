@@ -241,3 +241,21 @@ On the schematic, ``signoff sim signoff/lullwake.toml loops --corner typical
 --schematic`` now takes 42 s of CPU time, against 69 s for the bench before. The trim search in ``lullwake/trim.py`` still runs
 its main session on the sparse solver, so the ugf bench's 18 searches on the
 extracted integrator1 do not gain from this yet.
+
+Deck benches lost their nodesets on the extracted integrator
+------------------------------------------------------------
+
+With the first integrator drawn, each static-error sample took about seven
+minutes at typical instead of 25 s, and the coefficients bench did not
+finish within its 40 minutes.
+
+Cause: both benches name the op-amp's inner nodes as the schematic does
+(xint1.xota.tail), while the extracted netlist names them xint1.xota_tail.
+ngspice ignored those nodesets, and the default solver then spent minutes on
+each operating point of the larger extracted matrix.
+
+Fix: the static-error deck lists both names, and ngspice ignores the absent
+pair with a warning. Both benches use KLU, which the modulator transients
+already use. Every nodeset they keep names a transistor net, which KLU
+needs. A static-error sample now takes about 11 s, and the coefficients run
+at typical about 5 minutes.

@@ -128,3 +128,18 @@ about 1000 PSP instances cost about 10 ms an iteration.
 Fix: the offset and quantizer benches give a print step of 1 and 2 ns and leave the edges
 to the truncation-error control. The 41-clock offset deck now takes about
 2 CPU minutes and the 89-clock quantizer bench 5 to 11, by corner and machine load.
+
+The bench's last clocks came before V2 had settled
+--------------------------------------------------
+
+In a mismatch run at the slow corner, the third sample stopped with only 26
+gate-line make edges where 28 are expected. Its thresholds were all within
+5 mV of design.
+
+Cause: V2 follows the last sweep down to -270 mV more slowly at the slow
+corner, and the two clocks that should take the code back to 0 came while V2
+was at -208 and -223 mV. That sample's lowest threshold read -222.7 mV, so
+unit 0 stayed on and its lines never made the edge that turns it off.
+
+Fix: four clocks follow the last sweep instead of two, so V2 is below
+-240 mV at the last of them.
