@@ -3,8 +3,11 @@ lullwake datasheet
 
 lullwake is a second-order continuous-time delta-sigma modulator for the
 low-IF receiver of a sub-GHz radio, in IHP SG13G2 with 1.2 V devices. Every
-figure below comes from ngspice on the schematic with estimated wire loads
-(no block is drawn yet). Each names the bench that made it; the corners are
+figure below comes from the first circuit's sign-off run, in ngspice on the
+schematic with estimated wire loads, before the comparators had
+preamplifiers, the first op-amp was resized for offset and the first
+integrator was drawn. The README gives the present circuit's figures from
+its own sign-off run. Each figure names the bench that made it; the corners are
 typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors
 wcs) and fast (ff, 1.26 V, 85 C, bcs).
 
