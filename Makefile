@@ -11,7 +11,7 @@ setup:
 test:
 	$(PYTHON) -m pytest -q tests
 
-tone:
+tone: layout
 	signoff sim $(CONFIG) tone --corner typical
 
 # The kit's PCells load only inside klayout, with KLAYOUT_PATH set

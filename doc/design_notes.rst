@@ -191,3 +191,23 @@ decision. Each comparator now has a static preamplifier; the quantizer design
 notes give the details. The tone bench prints the worst threshold error of
 the running loop (row tone_threshold), with V2 taken through the zero
 comparator's preamplifier pole that it fits in the same run.
+
+Open: the slow tone run stops at a rising clock edge
+----------------------------------------------------
+
+With the start-up repaired, the slow tone run on the extracted first
+integrator reached its end with TRIM2 at 6 (-5.99 dBFS, ``signoff sim``).
+Once the TRIM2 search moved to integrator 2's slope, it picks code 3 at the
+slow corner, and in the whole sign-off run the slow tone run stopped at
+4.93 us, 0.8 ns after a rising clock edge, with a timestep too small at node
+vdd. Its table shows the loop converting the tone normally up to the stop.
+An earlier extracted slow run, with the op-amps' pb footer still too narrow,
+stopped at 2.35 us in the same way, with singular-matrix warnings at an
+internal node of one rppd segment at the first virtual ground and at OTA2's
+cascode replica node.
+
+Every stop met so far falls within about 1 ns after a rising clock edge at
+the slow corner, when the seven latches decide and the flip-flops' master
+latches switch. The cause is not found. The next step is a run that starts
+from the state a few clocks before the stop and saves every node of the
+quantizer and both op-amps through the failing edge.

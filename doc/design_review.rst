@@ -1,13 +1,18 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it. They
-worked concrete cases through it by hand and with ideal difference-equation
-loop models, and reported only faults they could show. The table keeps each
-failing case, its severity, the fix that the plan took, and the run that
-covers it on the transistor circuits, with that run's result. Figures come
-from the schematic (no block is drawn yet) and name the bench and corner that
-made them; ``signoff sim`` ran each bench.
+The plan was read before design by reviewers who had no part in it, and
+again after the first circuit converted. They worked concrete cases through
+it by hand, with ideal difference-equation loop models and with probes of
+the first circuit, and reported only faults they could show. The table keeps
+each failing case, its severity, the fix that the plan took, and the run that
+covers it on the transistor circuits, with that run's result.
+
+Unless a row says otherwise, a result comes from the whole sign-off run of
+2026-12-21 (commit 50afa90) (``signoff run signoff/lullwake.toml`` from ``.ci/run`` on a clean
+clone), with the first integrator simulated from its extracted layout and
+every other block from its schematic. Rows that name ``signoff sim`` come
+from a run of one bench at one corner during design.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +31,22 @@ made them; ``signoff sim`` ran each bench.
      - GBW of at least 150 MHz with the in-circuit load at the slow corner;
        bank re-centred to 0.64 to 1.32 of design; the search fails on code 0
        or 15.
-     - ``ota1_ol``: GBW 187.4, 188.9 and 191.1 MHz at typical, slow and fast.
-       Trim search of the whole sign-off run: TRIM1 code 7, 3 and 12 at
-       typical, slow and fast (TRIM2 8, 4 and 13), never an end of the bank.
-       ``ugf`` over the row's 18 points: worst error 3.88% (slow, -40 C,
-       1.26 V) against 8%.
+     - ``ota1_ol``: GBW 447, 553 and 413 MHz at typical, slow and fast.
+       Trim search of the sign-off run: TRIM1 6, 2 and 11 at typical, slow
+       and fast, never an end of the bank. ``ugf`` over the row's 18
+       points: worst error 4.18% (slow, -40 C, 1.26 V) against 8%.
    * - R2
      - The 64-clock mean moves in steps of 0.446% FS and a second-order loop
        adds two steps of ripple, so the static error must stay under
        0.446% FS.
      - high
-     - Static error budgeted at 0.35% FS; R1 and the DAC1 units share one
-       rppd segment (0.5 um by 19.415 um, 10 kohm).
-     - ``wake`` prints the static error beside the row's figure: 0.96, 1.17
-       and 0.96% FS at typical, slow and fast, about three times the budget,
-       and the row's figure is 1.34, 1.79 and 1.34% FS against 1%. The row
-       is listed in ``signoff/pending``; the cause is not yet analysed.
+     - Static error budgeted at 0.10% FS systematic and 0.33% FS random
+       (R9); R1 and the DAC1 units share one rppd segment (0.5 um by
+       19.415 um, 10 kohm).
+     - ``wake``: 0.446, 0.893 and 0.446% FS at typical, slow and fast
+       against 1%, with static errors of 0.009, 0.049 and -0.024% FS.
+       ``static_error`` without mismatch: 0.039, 0.018 and 0.063% FS
+       against the 0.10% FS systematic budget.
    * - R3
      - Long-channel devices leak far more than minimum-length ones, and at
        85 C about 20 times the room-temperature figure, so grounded-gate
@@ -51,28 +56,29 @@ made them; ``signoff sim`` ran each bench.
        clock buffer, flip-flops and drivers, DAC gates clamped off.
      - ``leakage`` at fast (ff, 1.26 V, 85 C), per um of width: NMOS
        3.59 nA at 0.13 um, 22.4 nA at 1 um, 4.76 nA at 10 um; PMOS 3.10,
-       0.145 and 0.030 nA. At typical the 0.13 um NMOS leaks 0.063 nA/um,
-       57 times less. ``pd`` at fast: 0.724 uA in all (bias 0.008, integrator1
-       0.126, integrator2 0.088, quantizer 0.502 uA), no logic node between
-       10% and 90% of VDD.
+       0.145 and 0.030 nA (first circuit's run). ``pd`` at fast: 0.676 uA in all (bias 0.009, integrator1 0.087,
+       integrator2 0.092, quantizer 0.488 uA), no logic node between 10% and
+       90% of VDD.
    * - R4
      - The kit puts half of an rppd instance's capacitance at each end, so a
        long DAC unit drawn as one instance hides its distributed delay.
      - high
-     - Every DAC unit is 21 (DAC1) or 29 (DAC2) series instances of its
+     - Every DAC unit is 21 (DAC1) or 28 (DAC2) series instances of its
        integrator's input-resistor segment; unit delay held to 1.5 ns.
-     - ``dac_step``, current delay to 50%: DAC1 1.268, 1.400 and 1.143 ns,
-       DAC2 1.108, 1.226 and 0.998 ns at typical, slow and fast. The
-       distributed RC/6 derived from the same runs is 1.57 ns for DAC1 at
-       slow, over the 1.5 ns budget; it is listed in ``signoff/pending``.
+     - ``dac_step`` (``signoff sim``, schematic), current delay to 50%:
+       DAC1 1.547 ns at typical and 1.826 ns at slow, over the 1.5 ns
+       budget; at the crossings (``make crossings``) 1.556 ns slow and cold
+       with fast passives and 1.601 ns with fast transistors and slow
+       passives. Listed in ``signoff/pending``.
    * - R5
      - Latches and flip-flops hold stray states in PD, and an operating
        point can leave them at mid-rail, drawing tens of uA.
      - medium
      - PD clears the SR latches and flip-flops to code 0000000; the
        flip-flop reset is released after the gated supply is up.
-     - ``pd`` at fast: no D pin or DAC gate line between 10% and 90% of VDD.
-       The logic's reset test is not built yet.
+     - ``pd`` at fast: no D pin or DAC gate line between 10% and 90% of VDD;
+       ``quantizer_tran`` leaves every D pin and gate line at its cleared
+       level after PD at every corner. The logic's reset test is not built yet.
    * - R6
      - Bank switches at 0.6 V have only 0.54 V of gate drive at the slow
        corner, and a slow MSB switch shifts the unity-gain frequency by up
@@ -80,31 +86,179 @@ made them; ``signoff sim`` ran each bench.
      - medium
      - Switch Ron times the MSB capacitance held to 1 ns at the slow corner
        over 0.4 to 0.8 V; PMOS wells tied to the virtual ground.
-     - ``bank_ron``: worst Ron x C_MSB 0.131, 0.648 and 0.060 ns at typical,
-       slow and fast (worst near 0.55 V). Capacitance at codes 0 and 15
-       within 0.01% of (0.64 + 0.045 code) of design at typical.
+     - ``bank_ron``: worst Ron x C_MSB 0.129, 0.637 and 0.059 ns at
+       typical, slow and fast.
    * - R7
      - At -6 dBFS the integrator outputs exceed the first plan's swings.
      - medium
      - Rescaled to w1 = 0.4 and w2 = 2.5; V2's range stated between samples.
-     - ``tone`` prints the peak V1 and V2 over clocks 100 to 399: V1 0.315
-       and 0.302 V, V2 0.699 and 0.708 V differential at typical and fast
-       (the slow run stopped early). V1 is within its range but V2 is 60%
-       over the plan's 0.44 V; in the same run the comparators' effective
-       thresholds are about 2.5 times design, so the loop drives V2 harder.
-       Listed in ``signoff/pending``.
+     - ``tone`` prints the peak V1 and V2 over clocks 100 to 399: V1 0.297
+       and 0.294 V, V2 0.384 and 0.433 V differential at typical and fast
+       (the slow run stopped, R12 and ``signoff/pending``). With the
+       preamplifiers the quantizer's gain is back near 1 and V2 is within
+       the plan's 0.44 V.
    * - R8
      - DAC2 stated relative to a misread full scale gives it half its
        strength.
      - low
-     - DAC2 stated in absolute terms, Ru2 = 9.70 R2 (built as 29 segments of
-       R2/3, 9.67 R2).
-     - ``coefficients`` at typical with ``--schematic`` (trim codes from the
-       search, TRIM1 7 and TRIM2 7, one-clock pulse through the real
-       flip-flop and driver, read at the latch), Rz 19.35 kohm and DAC2
-       units of 28 segments (9.33 R2): l[1] to l[5] = 1.954, 3.065, 4.011,
-       4.974 and 5.935 against 2, 3, 4, 5 and 6, worst error -2.3% against
-       2%. The step through Rz has not settled at the latch by the second
-       sample, and OTA2's lag is the excess loop delay that the plan assumed
-       to be under 1 ns. The design notes give every run. Listed in
+     - DAC2 stated in absolute terms (28 segments of R2/3, 9.33 R2, with Rz
+       re-solved around it, R13).
+     - ``coefficients`` (pulse through the real flip-flop and driver, read
+       at the latch, codes from the search): l[1] to l[5] = 1.935, 3.035,
+       3.984, 4.944 and 5.904 at typical, worst -3.2% against 2%; -3.6% at
+       fast; the slow run's operating point failed. Listed in
+       ``signoff/pending`` (R13).
+   * - R9
+     - The static budget held no random offset. OTA1's offset reaches the
+       input through a noise gain of 2.33, so 1 mV adds 0.29% FS, and the
+       64-clock mean of an ordinary part can reach three steps while the
+       wake row, run without mismatch, passes.
+     - high
+     - OTA1's pair is 144 um by 2.5 um (360 um2) with long loads, for an
+       input-referred sigma of at most 0.37 mV with its loads counted; R1 is
+       36 segments a side; a project row checks the static error with
+       fixed-seed mismatch at every corner on a dc run of the first
+       integrator with a bench servo.
+     - ``ota1_offset``: sigma 0.283 mV over 100 samples at typical
+       against 0.37 mV. ``static_error`` with 10 fixed-seed samples: worst
+       0.164% FS at typical against 0.446% FS; ``signoff sim`` of the same
+       bench at slow and fast gave 0.184 and 0.141% FS. The sign-off run
+       draws the samples at typical only.
+   * - R10
+     - The 2 uA power-down row counted the analog blocks only, while the
+       always-powered logic that drives DOUT and READY leaks from VDD.
+     - high
+     - The pd bench is to hold the logic's transistor netlist with PD high
+       and the clock stopped, within 0.6 uA, and the logic's switching
+       current is to count in the active figure.
+     - Not built yet: the logic does not exist. The rule stands in
+       ``signoff/pending`` (logic_leakage) and in the README's list of
+       parts not built.
+   * - R11
+     - A TRIM2 search aimed at 1/(2 pi R2 C2) on the magnitude of H2 ignores
+       Rz and picks C2 6 to 18% large. Reading the imaginary part at the
+       unity-gain frequency, as the first circuit did, still lets OTA2's
+       lag turn part of Rz's response into the imaginary part.
+     - medium
+     - The search reads |imag(H2)| at 1 MHz, where OTA2's lag is negligible,
+       and compares it times 1 MHz with 1/(2 pi R2 C2).
+     - A search run on the schematic at code 8 read the slope as 6.10,
+       6.11, 6.37 and 6.85 MHz at 0.2, 1, 4 and 6.5 MHz, and 6.95 MHz by
+       the old unity-gain reading; at 1 MHz it moved by 0.03% when Rz went
+       from 19.5 to 22.5 kohm. Sign-off run: TRIM2 7, 3 and 12 at typical, slow and fast, never an
+       end of the bank. Before the change, the imaginary part read at the
+       unity-gain frequency put TRIM2 on code 15 at fast in a ``signoff sim``
+       tone run, which then failed.
+   * - R12
+     - Kickback from seven StrongARM comparators pulled V2's common mode
+       down during each decision, so the non-zero thresholds moved out about
+       2.5 times in the running loop.
+     - high
+     - A static preamplifier in front of each latch, each pair comparing
+       one side of V2 with its own tap; the quantizer bench drives V2
+       through OTA2's real output; the tone bench prints the running loop's
+       worst threshold error.
+     - ``quantizer_tran``: worst threshold error 2.07, 4.00 and 2.87 mV at
+       typical, slow and fast, 6.71 mV over 3 mismatch samples at typical,
+       against 15 mV. The tone's running-loop figure is open: at -6 dBFS
+       the loop never crossed the -225 mV threshold at typical or the
+       +225 mV one at fast in clocks 100 to 399, so the bench printed no
+       worst error; the other six read within 1.3 and 2.5 mV. Listed in
        ``signoff/pending``.
+   * - R13
+     - OTA2's bandwidth and lag left l[1] to l[5] 24% low.
+     - high
+     - Rz and DAC2 re-solved around OTA2 and the preamplifier.
+     - As R8: still 3.2% off at typical after three recorded attempts
+       (design notes of the loop filter). Listed in ``signoff/pending``.
+   * - R14
+     - A 100 Mohm shunt on every node of the transient decks weakened DAC1
+       by 2.2% and made up the whole static error of the first wake run.
+     - high
+     - No shunt in the IP's transients; floating stack nodes of the
+       flip-flops, drivers and SR latches get clears in the circuit.
+     - The transient decks set no ``rshunt``. ``wake`` static error 0.009% FS at typical (0.96% FS with the
+       shunts). Floating stack nodes of the quantizer, which stopped the
+       slow quantizer bench, got clears (quantizer design notes).
+   * - R15
+     - The DAC drivers made before they broke, shorting VREFP to VREFN
+       through a unit, and the 28 gate lines carried no wire load.
+     - medium
+     - Break-before-make drivers; 60 fF of cparasitic on each gate line.
+     - ``dac_step``: least gap between one switch leaving half supply and
+       the other reaching it 296, 429 and 214 ps at typical, slow and fast
+       (every unit, both edges, both DACs), against 0 ps.
+   * - R16
+     - The trim search and the loops bench ran the whole modulator, and the
+       whole run took 65 minutes on 8 cores.
+     - medium
+     - Trim and loop-gain runs on the two integrators alone, every code in
+       one session, on KLU.
+     - Whole ``.ci/run`` on 8 cores: 53.5 minutes, against 65 for the first
+       circuit on the schematic. The loops runs took about a minute each;
+       the tone runs on the extracted integrator set the time (47 minutes
+       at typical and fast). ``doc/run_time.rst`` gives the order and the
+       times.
+   * - R17
+     - The coefficients bench dropped the sign of a negative l[n] and held
+       TRIM2 where the search picks another code.
+     - low
+     - Signed error, codes from the search.
+     - Known-answer tests of the coefficient arithmetic
+       (``tests/test_coefficients.py``); the bench takes both codes from the
+       search.
+   * - R18
+     - A preamplifier whose reference pair saw the whole 225 mV tap
+       difference would be fully steered at the outer thresholds, where a 1%
+       mismatch moves a threshold by about 135 mV.
+     - high
+     - Each pair compares one side of V2 with its own tap; the low-tap
+       pair's tail stays saturated at the slow corner.
+     - As R12; ``comparator_offset``: rms offset 5.33 mV over two samples
+       of 21 comparators at typical, against 10 mV. ``quantizer_tran`` at
+       slow with 3 mismatch samples (``signoff sim``): worst 9.0 mV.
+   * - R19
+     - The random budget did not close with a 0.4 mV OTA1, its loads and R1
+       of 4 segments.
+     - high
+     - As R9; the phase margin is checked with the larger pair.
+     - As R9; ``loops`` on the extracted integrator: OTA1's lowest phase
+       margin over all 16 codes 68.5, 67.7 and 66.0 deg at typical, slow and
+       fast.
+   * - R20
+     - The preamplifier's delay, about 1 ns, is excess loop delay that a
+       coefficients bench reading V2 would not see.
+     - medium
+     - The coefficients bench reads the response at the latch, through the
+       preamplifier's pole from an AC run of the same circuit.
+     - ``coefficients`` reads the preamplifier's gain and pole from its AC
+       run (2.51 and 1.08 ns at typical) and prints l[n] at the latch. The
+       tone bench fits the same pole in the running loop (1.00 ns at
+       typical, 0.95 ns at fast).
+   * - R21
+     - The preamplifier tails were missing from the power-down list.
+     - medium
+     - A minimum-length switch in each preamplifier tail.
+     - ``pd`` at fast: quantizer 0.488 uA with the preamplifiers' tail
+       switches, in a total of 0.676 uA.
+   * - R22
+     - Without the shunt, with the logic in the transient and with
+       whole-modulator mismatch runs, the longest run could reach hours.
+     - medium
+     - Clears for floating nodes; the static-error row on a dc run; the
+       logic through d_cosim once it exists.
+     - No shunt in the transients; the static-error row is a dc run of
+       about 11 s a sample. Without the shunts the slow tone run still
+       stops at a rising clock edge (design notes), and the whole run took
+       53.5 minutes (R16).
+
+Cases of a second review of the plan
+------------------------------------
+
+A second reading of the plan raised three cases, which are R9, R10 and R11
+above. The first (the wake budget had no random offset) is fixed by the OTA1
+sizing, R1 of 36 segments and the static-error row with mismatch samples at
+every corner. The second (the power-down figure leaves out the
+always-powered logic) is not built yet: the logic does not exist, and the
+rule stands in ``signoff/pending``. The third (the TRIM2 search ignores Rz)
+is fixed by reading integrator 2's slope at 1 MHz.

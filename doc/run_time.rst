@@ -15,8 +15,9 @@ queues each (bench, corner, point) that a row needs and that is not queued
 yet. It keeps as many simulations running as it has cores (eight here). The
 order of the ``[[bench]]`` entries and their ``minutes`` keys play no part,
 and a row written in the project's own configuration comes after every row
-of the included limits. A bench that no row uses is not run at all, so the
-block benches, ``coefficients`` and ``leakage`` never run in a whole sign-off.
+of the included limits. A bench that no row uses is not run at all; in the
+sign-off run of 2026-12-21 those were ``ota2_ol``, ``bias_op`` and
+``leakage``.
 
 This was found with a throwaway configuration outside the project: command
 benches that only log their start time, sleep and print a figure, run with
@@ -48,9 +49,25 @@ The rows of the locked limits therefore fix the order for lullwake:
 
 The project cannot move tone ahead of wake, loops and ugf without changing
 the locked row order. What it can do is keep the runs ahead of tone short.
-With the loop-filter search and loops bench below, the three loops runs and
-18 ugf runs take about 14 CPU minutes together, so the tone runs start
-about 2 to 3 minutes into a run on eight cores instead of 37.
+In the sign-off run of 2026-12-21 (``.ci/run`` on a clean clone, commit
+50afa90, eight cores) the three loops runs took about a minute each and the
+18 ugf points about 40 s each, so the tone runs started 2.6 minutes (typical)
+and 3.2 minutes (slow, fast) into the lullwake run. The project's own rows
+then shared the two cores left beside the three wake and three tone runs.
+
+Whole run
+---------
+
+That ``.ci/run`` took 53.5 minutes of wall time: under a minute for the
+tests and the layout, about 1.5 minutes for ``signoff/integrator1.toml``
+(DRC, LVS, extraction, the alone bench and the layout fault), and
+49.6 minutes for the spec group of ``signoff/lullwake.toml`` plus 2.6
+minutes for its planted fault. The 400-clock tone transients at typical and
+fast, 47 minutes each on the extracted first integrator, set the time. The
+slow tone run stopped at 4.93 us after 31 minutes (``signoff/pending``); had
+it run to its end, as it did in a ``signoff sim`` run with TRIM2 6 (54
+minutes of transient with other runs beside it), the whole run would have
+taken about an hour.
 
 CPU time of each bench
 ----------------------
@@ -92,21 +109,70 @@ whole-modulator benches are given for comparison.
      - 70 s
      - 64 s
      - KLU, three runs at once (731, 791 and 724 s with the sparse solver)
-   * - tone
+   * - tone, schematic (earlier)
      - 25.0 min
      - stopped at 151 ns
      - 21.2 min
      - 0.5 min search and the 400-clock transient (36 and 35 min before)
-   * - wake
+   * - wake, schematic (earlier)
      - 12.3 min
      - stopped at 611 ns
      - 13.3 min
      - 0.4 min search and the 5 us transient (25 min before)
-   * - pd
+   * - pd, schematic (earlier)
      - 14 s
      - 18 s
      - 14 s
      - transient with the clock stopped; its row is at fast only
+
+The sign-off run of 2026-12-21 ran eight simulations at once on eight cores,
+with the first integrator extracted. Each figure is the wall time of one
+run from its start to its last log, which with one ngspice thread per run is
+close to its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typical
+     - slow
+     - fast
+     - notes
+   * - tone
+     - 46.9 min
+     - stopped after 31.5 min
+     - 46.4 min
+     - search on KLU and the 400-clock transient
+   * - wake
+     - 28.5 min
+     - 30.1 min
+     - 28.4 min
+     - search and the 5 us transient
+   * - loops
+     - 1.2 min
+     - 1.2 min
+     - 1.1 min
+     - all 16 codes of both op-amps and both CMFB loops
+   * - ugf
+     - 0.5 to 0.7 min
+     - 0.7 min
+     - 0.6 to 0.7 min
+     - each of six points a corner, search included
+   * - pd
+     -
+     -
+     - 2.9 min
+     - the operating point of the extracted netlist, PD high
+   * - quantizer_tran
+     - 8.3 min
+     - 8.8 min
+     - 8.1 min
+     - 6.4 to 6.8 min for each of 3 mismatch samples at typical
+   * - coefficients
+     - 5.3 min
+     - 6.3 min (failed)
+     - 5.0 min
+     - search, AC and pulse transient on KLU; the slow operating point failed
 
 Trim search and loop gain
 -------------------------
@@ -122,8 +188,9 @@ The loops bench runs both sessions with KLU. On the extracted integrator1 an
 AC analysis with the default sparse solver takes about 8 s, against 0.3 s
 with KLU. KLU refuses a nodeset on a net that joins only rppd ends, so the
 main session sets nodesets only on the nets that reach a transistor, which
-also shortens every load of the first iterations. The trim search still uses
-the sparse solver in its main session.
+also shortens every load of the first iterations. The trim search does the
+same, so each of the 18 ugf points takes well under a minute on the
+extracted integrator.
 
 Transient without node shunts
 -----------------------------
@@ -146,8 +213,8 @@ circuits:
      - 3120 iterations, 30.8 s
 
 The full tone transients without shunts took 158,489 iterations over 44,328
-timepoints at typical and 156,792 over 44,501 at fast (3.5 a timepoint). The
-slow tone and wake runs stop at a clock edge while both V2 outputs sit at
-ground after power-down is released. The design notes give the cause, which
-lies in the circuits. The shunts do not remove it: with them the present
-slow tone run passes 151 ns, but the earlier circuits stopped at 91 ns.
+timepoints at typical and 156,792 over 44,501 at fast (3.5 a timepoint) on
+the schematic. On the extracted first integrator in the sign-off run of
+2026-12-21 they took 186,258 iterations over 49,043 timepoints at typical
+and 186,226 over 50,029 at fast (3.8 a timepoint). The slow tone run still
+stops at a rising clock edge; the design notes give what is known.

@@ -1,14 +1,14 @@
 # lullwake
 
-lullwake is a second-order continuous-time delta-sigma modulator IP in IHP SG13G2 for the low-IF receiver of a battery-powered sub-GHz radio. It samples at 50 MHz, converts a 500 kHz IF channel in a 750 kHz band and a 1.2 MHz channel in a 1.3 MHz band with one loop, and wakes from power-down within 3 us. The loop filter is a cascade of two active-RC integrators with distributed feedback from two NRZ resistor DACs. Switched cap_cmim banks with a static 4-bit trim code per integrator correct the RC product for process spread, and a resistor Rz in series with the second integrator's capacitor gives the direct path that absorbs the quantizer's half-period delay, so the noise transfer function is (1 - z^-1)^2. The quantizer is a 3-bit flash of seven StrongARM comparators on an rppd ladder.
+lullwake is a second-order continuous-time delta-sigma modulator IP in IHP SG13G2 for the low-IF receiver of a battery-powered sub-GHz radio. It samples at 50 MHz, converts a 500 kHz IF channel in a 750 kHz band and a 1.2 MHz channel in a 1.3 MHz band with one loop, and wakes from power-down within 3 us. The loop filter is a cascade of two active-RC integrators with distributed feedback from two NRZ resistor DACs. Switched cap_cmim banks with a static 4-bit trim code per integrator correct the RC product for process spread, and a resistor Rz in series with the second integrator's capacitor gives the direct path that absorbs the quantizer's half-period delay, so the noise transfer function is (1 - z^-1)^2. The quantizer is a 3-bit flash of seven comparators on an rppd ladder, each a static preamplifier in front of a StrongARM latch. The first integrator is drawn; every other block is a schematic.
 
 ## Block diagram
 
 ```
-          R1 (40k)       C1 bank (TRIM1)           R2 (20k)   C2 bank (TRIM2) + Rz
- VINP/N --/\/\--+--[ ota1 ]--+-- V1 --/\/\--+--[ ota2 ]--+-- V2 --> 7 StrongARM comparators
-                |  integrator1              |  integrator2           on an rppd ladder (VREFP..VREFN)
-            dac1 (7 x 210k)              dac2 (7 x 193k)                  |  CLK rise: decide
+          R1 (40k)       C1 bank (TRIM1)           R2 (20k)   C2 bank (TRIM2) + Rz (19.35k)
+ VINP/N --/\/\--+--[ ota1 ]--+-- V1 --/\/\--+--[ ota2 ]--+-- V2 --> 7 preamplifiers + StrongARM latches
+                |  integrator1 (drawn)      |  integrator2           on an rppd ladder (VREFP..VREFN)
+            dac1 (7 x 210k)              dac2 (7 x 187k)                  |  CLK rise: decide
                 ^                             ^                           v
                 +------------- NRZ, thermometer D[6:0] <-- 7 flip-flops, CLK fall
  IBIAS -> bias mirrors (PD)        CLK -> clock buffer (gated supply in PD)
@@ -16,22 +16,46 @@ lullwake is a second-order continuous-time delta-sigma modulator IP in IHP SG13G
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone (`signoff run signoff/lullwake.toml`), on the schematic with estimated wire loads; no block is drawn and the model is not built yet. Open rows are listed, with their reasons, in `signoff/pending`.
+Figures from the whole sign-off run that `.ci/run` made on a clean clone on 2026-12-21 (commit 50afa90; `signoff run signoff/lullwake.toml` and `signoff run signoff/integrator1.toml`). The first integrator (OTA1, both capacitor banks, R1 and DAC1) is simulated from its extracted layout, every other block from its schematic; the model is not built yet. The lullwake run ended SIGNOFF FAIL, because the slow tone run stopped and the tone bench printed no running-loop threshold figure; both rows now stand in `signoff/pending` with their reasons, and every other failed row was already listed there. The integrator1 run ended SIGNOFF PASS. The whole `.ci/run` took 53.5 minutes on 8 cores.
 
 | row | limit | typical | slow | fast | state |
 |---|---|---|---|---|---|
-| tone amplitude, -6 dBFS 500 kHz (tone_typical, tone_corners) | -6.5 to -5.5 dBFS | -5.75 dBFS | stopped at 91 ns | -5.76 dBFS | met at typical, open at slow |
-| active current from VDD, VREFP, VREFN | at most 1.7 mA, typical | 0.940 mA | | | met |
-| power-down current, clock stopped | at most 2 uA, fast | | | 0.724 uA | met |
-| first integrator unity-gain error, trim held (worst of six points) | at most 8% | 2.31% | 3.88% | 2.34% | met |
-| wake, 64-clock mean 3 to 4.5 us after PD | at most 1% FS | 1.34% FS | 1.79% FS | 1.34% FS | not met |
-| first op-amp phase margin, all TRIM1 codes | at least 55 deg | not measured | 73.6 deg | 66.4 deg | open |
-| second op-amp phase margin, all TRIM2 codes | at least 45 deg | not measured | 73.9 deg | 68.6 deg | open |
-| CMFB phase margin, both op-amps | at least 45 deg | not measured | 53.8 deg | 49.0 deg | open |
+| tone amplitude, -6 dBFS 500 kHz (tone_typical, tone_corners) | -6.5 to -5.5 dBFS | -6.00 dBFS | stopped at 4.93 us | -6.00 dBFS | met at typical and fast, open at slow |
+| active current from VDD, VREFP, VREFN | at most 1.7 mA, typical | 1.098 mA | | | met |
+| power-down current, clock stopped | at most 2 uA, fast | | | 0.676 uA | met |
+| first integrator unity-gain error, trim held (worst of six points) | at most 8% | 3.09% | 4.18% | 2.87% | met |
+| wake, 64-clock mean 3 to 4.5 us after PD | at most 1% FS | 0.446% FS | 0.893% FS | 0.446% FS | met |
+| first op-amp phase margin, all TRIM1 codes, extracted | at least 55 deg | 68.5 deg | 67.7 deg | 66.0 deg | met |
+| second op-amp phase margin, all TRIM2 codes | at least 45 deg | 66.4 deg | 69.1 deg | 64.6 deg | met |
+| CMFB phase margin, both op-amps | at least 45 deg | 60.2 deg | 61.1 deg | 50.2 deg | met |
 | SNDR in 750 kHz and 1.3 MHz, model agreement | 60 dB, 52 dB, 0.3 dB | | | | model not built |
 | logic bench, reset, slack, routing | | | | | logic not built |
 
-At the typical corner the loops bench stopped at code 11 in this run, because the log check then counted a singular-matrix warning during gmin stepping as a failed simulation; rerun with the corrected check (`signoff sim signoff/lullwake.toml loops --corner typical`), it reaches code 15, whose operating point stalls past the bench's 300 s session limit. The typical tone run was failed by the same check after it had finished; its table reads the -5.75 dBFS and 0.940 mA given here. The planted fault ties the ladder's string switch on (`tests/faults/ladder_switch_tied_on.patch`); in a patched copy the power-down bench at fast reads 87.6 uA against 2 uA. In the sign-off run above the patched run was counted as a crash by the same over-strict log check, which is now corrected.
+The project's own rows, from the same run:
+
+| row | limit | typical | slow | fast | state |
+|---|---|---|---|---|---|
+| quantizer threshold error, V2 from integrator 2 | at most 15 mV | 2.07 mV | 4.00 mV | 2.87 mV | met |
+| the same, 3 mismatch samples at typical | at most 15 mV | 6.71 mV | | | met |
+| running-loop threshold error in the tone | at most 15 mV | no figure | stopped | no figure | open: an outer threshold was never crossed |
+| comparator offset, rms of 21 comparators, 2 samples | at most 10 mV | 5.33 mV | | | met |
+| comparator decision time, 1 mV | at most 3 ns, slow | | 0.957 ns | | met |
+| DAC gate gap, break before make | at least 0 ps | 296 ps | 429 ps | 214 ps | met |
+| OTA1 offset sigma, 100 samples | at most 0.37 mV | 0.283 mV | | | met |
+| OTA1 GBW with its load | at least 150 MHz | 447 MHz | 553 MHz | 413 MHz | met |
+| OTA1 phase margin at codes 0 and 15 | at least 60 deg | 73.6 deg | 74.4 deg | 69.6 deg | met |
+| OTA1 gain at 1 kHz | at least 60 dB | 67.2 dB | 70.3 dB | 63.7 dB | met |
+| OTA1 input noise at 500 kHz | at most 15 nV/rtHz | 7.19 | 6.01 | 8.27 | met |
+| OTA1 supply current | at most 430 uA, typical | 422 uA | | | met |
+| static error at half full scale, 10 mismatch samples | at most 0.446% FS | 0.164% FS | | | met |
+| static error without mismatch | at most 0.10% FS | 0.039% FS | 0.018% FS | 0.063% FS | met |
+| loop coefficients l[1] to l[5], worst signed error | at most 2% | -3.24% | operating point failed | -3.55% (printed) | open |
+| DAC1 and DAC2 unit sigma, 10 samples | at most 0.1% | 0.150%, 0.146% | | | open |
+| bank switch Ron x C, MSB | at most 1 ns | 0.129 ns | 0.637 ns | 0.059 ns | met |
+| integrator1 alone: unity-gain frequency at TRIM1 code 8, extracted | 2.32 to 3.90 MHz | 2.89 MHz | 2.45 MHz | 3.46 MHz | met |
+| integrator1: DRC, LVS, extraction | | | | | pass, 3.72 pF of wiring |
+
+The planted faults are caught: the ladder's string switch tied on (`tests/faults/ladder_switch_tied_on.patch`) fails the power-down row, and a missing via on a bank's virtual-ground line (`tests/faults/bank_vg_via_missing.patch`) fails LVS of the drawn integrator.
 
 ## Pins
 
@@ -46,48 +70,55 @@ At the typical corner the loops bench stopped at code 11 in this run, because th
 | TRIM1[3:0], TRIM2[3:0] | digital in | static capacitor-bank codes, C = (0.64 + 0.045 code) of design |
 | D[6:0] | digital out | thermometer code, valid after the falling clock edge, cleared in PD |
 
-The output code is the count of ones in D[6:0]; k ones stand for (2k - 7)/7 of full scale. The binary output DOUT[2:0] and the READY flag of the logic block are not built yet.
+The output code is the count of ones in D[6:0]; k ones stand for (2k - 7)/7 of full scale. The binary output DOUT[2:0] and the READY flag of the logic block are not built yet. When the logic is built, the power-down bench must hold its transistor netlist with PD high and the clock stopped, within 0.6 uA at ff, 1.26 V, 85 C, and its switching current must count in the active figure.
 
 ## Using the IP
 
-The circuits are hand-written SPICE for ngspice 45 on the kit at `$PDK_ROOT/ihp-sg13g2`. Each block is one file in `circuits/`; `circuits/lullwake.sp` is the top. The project needs these tools on the path:
+The circuits are hand-written SPICE for ngspice 45 on the kit at `$PDK_ROOT/ihp-sg13g2`. Each block is one file in `circuits/`; `circuits/lullwake.sp` is the top. `layout/integrator1.py` draws the first integrator with KLayout's Python API and the kit's PCells into `build/gds/`. The project needs these tools on the path:
 
 - `ngspice` 45 with the kit's OSDI models,
-- `signoff`, the sign-off command, which judges every bench against the specification's limits; only `SIGNOFF PASS` on its last line is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
+- `klayout` 0.30 with the kit's technology (`make layout` sets `KLAYOUT_PATH`),
+- `signoff`, the sign-off command, which judges every bench against the specification's limits and runs DRC, LVS and extraction of the drawn cell; only `SIGNOFF PASS` on its last line is signed off, and `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 - Python 3.11 with numpy, scipy, matplotlib and pytest (`make setup` installs them).
 
 Run the main job, the -6 dBFS 500 kHz tone through the whole modulator on transistors at the typical corner:
 
     make setup
+    make layout
     make tone
 
 Run the tests of the measurement code:
 
     make test
 
-`.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in `signoff/` and prints the pending list. A whole sign-off run took 65 minutes on 8 cores; start it in the background and read `build/signoff/lullwake/report.json`.
+`.ci/run` installs what it needs, runs `make test`, draws the layout, then runs `signoff run` on every configuration in `signoff/` (`integrator1.toml` checks the drawn integrator alone, `lullwake.toml` the modulator) and prints the pending list. A whole run took 53.5 minutes on 8 cores, set by the 400-clock tone transients on the extracted first integrator; `doc/run_time.rst` gives the times. `make crossings` runs each block's shortest bench at three crossed corners outside CI; `doc/crossings.rst` holds the results.
 
 ## Benches
 
-Every bench drives the modulator through the same sources: VDD through 0.5 ohm, VREFP and VREFN through 2 ohm, the input through 50 ohm per side, the clock with 100 ps edges through 50 ohm, PD and the trim pins through 1 kohm, 10 fF on each D pin, and IBIAS from a current source with 10 Mohm and 1 pF across it.
+Every modulator bench drives the modulator through the same sources: VDD through 0.5 ohm, VREFP and VREFN through 2 ohm, the input through 50 ohm per side, the clock with 100 ps edges through 50 ohm, PD and the trim pins through 1 kohm, 10 fF on each D pin, and IBIAS from a current source with 10 Mohm and 1 pF across it. No node carries a simulator shunt.
 
 | bench | kind | what it prints |
 |---|---|---|
-| tone | trim search, then 400 clocks of the whole modulator with a -6 dBFS 500 kHz tone | sine-fit amplitude over clocks 100 to 399, supply current, peak V1 and V2 |
-| wake | trim search, PD high for 0.5 us, then 4.5 us with a dc input at half full scale | worst 64-clock mean error from 3.0 to 4.5 us after release, static error |
+| tone | trim search, then 400 clocks of the whole modulator with a -6 dBFS 500 kHz tone | sine-fit amplitude over clocks 100 to 399, supply current, peak V1 and V2, worst threshold error of the running loop |
+| wake | trim search, PD high for 0.5 us, then 4.5 us with a dc input at half full scale | worst 64-clock mean error from 3.0 to 4.5 us after release, signed static error |
 | ugf | trim search at 27 C and 1.2 V, then the first integrator's unity-gain frequency at the row's temperature and supply | error against 3.183 MHz, chosen TRIM1 code |
 | loops | both op-amps' loop gain in their integrators at all 16 codes, and the CMFB loops | lowest phase margins |
 | pd | PD high, clock stopped | current of VDD, VREFP and VREFN, each block's current, logic nodes left between 10% and 90% of VDD |
-| coefficients | one-clock DAC pulse into the transistor integrators | sampled pulse response l[1] to l[5] |
-| block benches | ota1_ol, ota2_ol, bias_op, comparator_tran, quantizer_tran, dac_step, bank_ron, leakage | block figures |
+| coefficients | one-clock DAC pulse through the real flip-flop and driver into the integrators | pulse response l[1] to l[5] at the latch, signed worst error |
+| quantizer_tran | V2 ramped through integrator 2's own output by a bench servo, clocked comparators | each threshold's error, kickback, preamplifier delay, clock-to-gate time |
+| static_error | first integrator at dc with a bench servo, mismatch samples | input-referred static error at half full scale |
+| block benches | ota1_ol, ota1_offset, ota2_ol, bias_op, comparator_tran, comparator_offset, dac_step, dac_units, bank_ron, leakage | block figures |
 
-The trim search picks, for each bank, the code whose unity-gain frequency is closest to design at 27 C and 1.2 V for the corner's process, and fails if it picks code 0 or 15. With the clock stopped the loop is open, so a bench-only servo (a 1 mS transconductance behind a 1 s low-pass) holds each integrator's differential dc point; it leaves the common mode alone and is negligible above a few hertz.
+The trim search runs at 27 C and 1.2 V for the corner's process. TRIM1 takes the code whose unity-gain frequency is closest to 1/(2 pi R1 C1) = 3.183 MHz. TRIM2 takes the code whose slope, |imag(H2)| at 1 MHz times 1 MHz, is closest to 1/(2 pi R2 C2) = 6.523 MHz; at 1 MHz OTA2's lag cannot turn Rz's response into an imaginary part. The search fails if it picks code 0 or 15. With the clock stopped the loop is open, so a bench-only servo holds each integrator's differential dc point; it leaves the common mode alone and is negligible above a few hertz.
+
+The tone bench's threshold error takes V2 through the zero comparator's preamplifier pole, which it fits in the same run to the preamplifier's output while V2 is within 40 mV of zero, and brackets each threshold between the highest level decided low and the lowest decided high.
 
 ## Documents
 
-- `doc/datasheet.rst`: operating conditions, modulator and block figures, and the main curves (`doc/tone_typical.png`, `doc/trim_search.png`, generated by `tools/plots.py` from the sign-off run's tone folders).
-- `doc/design_review.rst`: the review of the plan, with the run that covers each case.
-- `doc/design_notes.rst`: failures met during design, with cause and fix.
-- `doc/run_time.rst`: CPU time of each bench at each corner.
+- `doc/design_review.rst`: the reviews of the plan, with the run that covers each case.
+- `doc/design_notes.rst` and `doc/design_notes_*.rst`: failures met during design, with cause and fix, by area (modulator, benches, quantizer, loop filter, layout).
+- `doc/run_time.rst`: the order of the sign-off runs and the CPU time of each bench.
+- `doc/crossings.rst`: block benches at the crossed corners.
+- `doc/datasheet.rst`: operating conditions and the first circuit's curves (`doc/tone_typical.png`, `doc/trim_search.png`, generated by `tools/plots.py`); `doc/integrator1.png`, the drawn first integrator, generated by `tools/layout_picture.py`.
 
 Test methods follow "Performance characteristics & evaluation of an Analog-to-Digital Converter for RF applications" (master thesis, Graz University of Technology, 2012), section 4.1, which uses the IEEE 1241 three-parameter sine fit.
