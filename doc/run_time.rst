@@ -69,6 +69,12 @@ it run to its end, as it did in a ``signoff sim`` run with TRIM2 6 (54
 minutes of transient with other runs beside it), the whole run would have
 taken about an hour.
 
+The 400-clock tone transient is the longest run, and at 47 minutes it is
+well over the 20 minutes wanted for it. Its time goes into loading the
+devices (about 85% of the transient time in the ngspice logs) at about 3.8
+Newton iterations a timepoint. The changes above shortened everything that
+runs before it, not the transient itself.
+
 CPU time of each bench
 ----------------------
 
