@@ -208,6 +208,16 @@ cascode replica node.
 
 Every stop met so far falls within about 1 ns after a rising clock edge at
 the slow corner, when the seven latches decide and the flip-flops' master
-latches switch. The cause is not found. The next step is a run that starts
-from the state a few clocks before the stop and saves every node of the
-quantizer and both op-amps through the failing edge.
+latches switch. The stop of the sign-off run repeats exactly (4.93081 us) in
+a rerun of its deck that saves every node from 4.89 us. At the stop the zero
+comparator is deciding with V2 at about 3 mV, rising through zero at about
+8 mV/ns, and its preamplifier output at -13 mV. Both StrongARM outputs have
+fallen together to about 0.5 V and are only starting to part (outa 0.64 V,
+outb 0.39 V, 0.8 ns after the edge), so both output buffers sit near mid
+supply. The other six comparators had decided. The stop is therefore a
+slow regeneration at -40 C and 1.14 V, with the latch and its buffers in
+their steepest region, rather than a floating node. Two ways remain: a
+latch that regenerates faster at the slow corner (stronger cross-coupled
+pair or less load on outa and outb), and a tighter transient tolerance,
+which ran the quantizer bench through a similar stop at 1.6 times the CPU
+time.
