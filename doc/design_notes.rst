@@ -211,7 +211,7 @@ the slow corner, when the seven latches decide and the flip-flops' master
 latches switch. The stop of the sign-off run repeats exactly (4.93081 us) in
 a rerun of its deck that saves every node from 4.89 us. At the stop the zero
 comparator is deciding with V2 at about 3 mV, rising through zero at about
-8 mV/ns, and its preamplifier output at -13 mV. Both StrongARM outputs have
+5 to 9 mV/ns, and its preamplifier output at -13 mV. Both StrongARM outputs have
 fallen together to about 0.5 V and are only starting to part (outa 0.64 V,
 outb 0.39 V, 0.8 ns after the edge), so both output buffers sit near mid
 supply. The other six comparators had decided. The stop is therefore a
