@@ -20,21 +20,6 @@ LATCH = "xfront.xcomparator3"
 SAVED = ["clk", "ckc", "v2p", "v2n", f"{LATCH}.pop", f"{LATCH}.pon"] + [f"gpp{unit}" for unit in range(7)]
 GATES = [f"{group}{unit}" for group in ("gpp", "gnp", "gpn", "gnn") for unit in range(7)]
 
-# A differential servo holds each integrator's dc point through a 1 s low-pass,
-# so it is frozen during the pulse. Its current is limited to 20 uA.
-SERVO = """* differential dc servo (bench only)
-eservo1 servo1_in 0 v1p v1n 1
-rservo1 servo1_in servo1 1meg
-cservo1 servo1 0 1u
-bservo1p 0 xint1.xp i = 20u * tanh(v(servo1) / 20m)
-bservo1n xint1.xn 0 i = 20u * tanh(v(servo1) / 20m)
-eservo2 servo2_in 0 v2p v2n 1
-rservo2 servo2_in servo2 1meg
-cservo2 servo2 0 1u
-bservo2p 0 xint2.yp i = 20u * tanh(v(servo2) / 20m)
-bservo2n xint2.yn 0 i = 20u * tanh(v(servo2) / 20m)
-"""
-
 OTA1_START = {"tail": 0.3, "o1a": 0.6, "o1b": 0.6, "cmn": 0.4}
 
 
@@ -104,30 +89,9 @@ def deck(env, trim1, trim2):
         env.header.read_text(),
         f".include {env.netlist}",
         decks.parents(env.root, env.netlist),
-        "* supplies and references",
-        f"vvdd vdd_src 0 {vdd:g}",
-        "rvdd vdd_src vdd 0.5",
-        f"vvrefp vrefp_src 0 {params['vrefp']:g}",
-        "rvrefp vrefp_src vrefp 2",
-        f"vvrefn vrefn_src 0 {params['vrefn']:g}",
-        "rvrefn vrefn_src vrefn 2",
-        f"iibias 0 ibias {params['ibias']:g}",
-        "ribias ibias 0 10meg",
-        "cibias ibias 0 1p",
-        "* zero input, clock and control",
-        f"vvinp vinp_src 0 {params['vcm']:g}",
-        "rvinp vinp_src vinp 50",
-        f"vvinn vinn_src 0 {params['vcm']:g}",
-        "rvinn vinn_src vinn 50",
-        f"vclk clk_src 0 {decks.clock_pulse(vdd, FIRST_RISE)}",
-        "rclk clk_src clk 50",
-        "vpd pd_src 0 0",
-        "rpd pd_src pd 1k",
     ]
-    for bank, code in (("trim1", trim1), ("trim2", trim2)):
-        for bit, value in enumerate(decks.bits(code)):
-            lines.append(f"v{bank}_{bit} {bank}_{bit}_src 0 {value * vdd:g}")
-            lines.append(f"r{bank}_{bit} {bank}_{bit}_src {bank}_{bit} 1k")
+    lines += decks.sources(vdd, params, f"{params['vcm']:g}", f"{params['vcm']:g}", decks.clock_pulse(vdd, FIRST_RISE),
+                           "0", trim1, trim2)
     lines += [
         "* bias and loop filter",
         "xbias ibias ib1 ib2 ib3 pd vdd 0 bias",
@@ -157,7 +121,7 @@ def deck(env, trim1, trim2):
         "* differential ac drive of V2 for the preamplifier gain",
         "iacp 0 xint2.yp dc 0 ac 1u",
         "iacn xint2.yn 0 dc 0 ac 1u",
-        SERVO,
+        trim.DC_HOLD,
         nodesets(env.netlist),
         latch_nodesets(vdd),
         flip_flop_states(vdd),

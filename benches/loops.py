@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from lullwake import decks, spice, trim
-from lullwake.netlist import MOS, expanded, klu_nodesets, logical_lines
+from lullwake.netlist import MOS, logical_lines
 from lullwake.signals import MeasurementError
 
 CODES = range(16)
@@ -256,19 +256,8 @@ def loop_control(vdd, groups, codes=CODES):
 
 
 def solve(env, netlist, control, name):
-    """Runs the analyses with KLU, Newton started at the netlist's own operating point.
-
-    As in the trim search, a short first session solves the point at code 15
-    and the main session sets its node voltages as nodesets. Both sessions
-    use KLU, whose AC analyses of the extracted integrator take about a
-    twentieth of the default sparse solver's time.
-    """
-    guess = "\n".join([netlist, trim.nodesets(env.params["vcm"]), ".options klu"])
-    start = spice.operating_point(guess, env.folder, f"{name}_start")
-    kept = klu_nodesets(start, expanded(netlist))
-    spice.progress(f"main session on KLU with {len(kept.splitlines())} of {len(start.splitlines())} nodesets, "
-                   "those on transistor nets")
-    return spice.run("\n".join([netlist, kept, ".options klu", control]), env.folder, name, SESSION_LIMIT)
+    """The trim search's two KLU sessions, with this bench's own time limit."""
+    return trim.solve(env, netlist, control, name, SESSION_LIMIT)
 
 
 def table_name(label, kind, code):

@@ -36,8 +36,8 @@ def bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def pins(vdd, params, vinp, vinn, clock, pd, trim1, trim2):
-    """Bench sources for every pin, as the architecture's bench conventions give them."""
+def sources(vdd, params, vinp, vinn, clock, pd, trim1, trim2):
+    """Bench sources for every input pin, as the architecture's bench conventions give them."""
     lines = [
         "* supplies and references",
         f"vvdd vdd_src 0 {vdd:g}",
@@ -63,6 +63,12 @@ def pins(vdd, params, vinp, vinn, clock, pd, trim1, trim2):
         for bit, value in enumerate(bits(code)):
             lines.append(f"v{bank}_{bit} {bank}_{bit}_src 0 {value * vdd:g}")
             lines.append(f"r{bank}_{bit} {bank}_{bit}_src {bank}_{bit} 1k")
+    return lines
+
+
+def pins(vdd, params, vinp, vinn, clock, pd, trim1, trim2):
+    """Bench sources for every pin, the logic's input load and the modulator."""
+    lines = sources(vdd, params, vinp, vinn, clock, pd, trim1, trim2)
     lines.append("* logic input load")
     lines += [f"cd{bit} d{bit} 0 10f" for bit in range(7)]
     lines.append("* modulator")

@@ -130,7 +130,7 @@ def lag_fit(time, source, target, constants, mask):
     for constant in constants:
         lagged = first_order(time, source, constant)[mask]
         design = np.column_stack([lagged, np.ones_like(lagged)])
-        solution, residual, _, _ = np.linalg.lstsq(design, target[mask], rcond=None)
+        solution = np.linalg.lstsq(design, target[mask], rcond=None)[0]
         error = float(np.sum((design @ solution - target[mask]) ** 2))
         if best is None or error < best[0]:
             best = (error, float(constant), float(solution[0]))

@@ -116,6 +116,8 @@ def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
     guess = "\n".join([netlist, nodesets(env.params["vcm"]), ".options klu"])
     start = spice.operating_point(guess, env.folder, f"{name}_start")
     kept = klu_nodesets(start, expanded(netlist))
+    spice.progress(f"main session on KLU with {len(kept.splitlines())} of {len(start.splitlines())} nodesets, "
+                   "those on transistor nets")
     return spice.run("\n".join([netlist, kept, ".options klu", control]), env.folder, name, timeout)
 
 
