@@ -221,3 +221,32 @@ latch that regenerates faster at the slow corner (stronger cross-coupled
 pair or less load on outa and outb), and a tighter transient tolerance,
 which ran the quantizer bench through a similar stop at 1.6 times the CPU
 time.
+
+The running-loop threshold fit read the preamplifier's gain as 1.1
+------------------------------------------------------------------
+
+The first version of the tone bench's threshold fit took the zero
+comparator's preamplifier output wherever it lay within 0.15 V of its
+median. On the slow tone run (schematic, ``signoff sim``) it found a gain of
+1.11 and a pole of 1.25 ns, and the +225 mV threshold read 12.3 mV off.
+
+Cause: the preamplifier leaves its linear range near 100 mV of output, so
+points with V2 far from zero but a clipped output passed that window and
+pulled the fitted gain down.
+
+Fix: the fit takes only points with V2 within 40 mV of zero, with the
+comparator clock low. The same table then gives a gain of 2.93, a pole of
+1.05 ns and errors within 3 mV on the six thresholds that the levels bracket
+closely. The bench also logs how closely the levels bracket each threshold.
+
+Open: the tone does not cross the outer thresholds
+--------------------------------------------------
+
+In the sign-off run of 2026-12-21 the tone bench printed no running-loop
+threshold error at typical or fast, because in clocks 100 to 399 of the
+-6 dBFS tone the loop never crossed the -225 mV threshold at typical or the
++225 mV one at fast, and an unmeasured threshold gives no figure. With the
+preamplifiers the quantizer's gain is near 1, so V2 peaks at 0.38 to 0.43 V
+and the outer codes are rare. A longer record, or a second run at a larger
+amplitude for the threshold figure, is the next step; ``quantizer_tran``
+measures all seven thresholds at every corner meanwhile.
