@@ -2,9 +2,7 @@
 
 import sys
 
-import numpy as np
-
-from lullwake import decks, quantizer, signals, spice, transient, trim
+from lullwake import decks, signals, spice, transient, trim
 from lullwake.signals import MeasurementError
 
 CLOCKS = 400
@@ -14,7 +12,6 @@ TONE_HZ = 500e3
 TONE_DBFS = -6
 RELEASE = 40e-9
 FIRST_RISE = 50e-9
-PREAMP_CONSTANTS = np.arange(0.1e-9, 5.001e-9, 0.05e-9)
 
 
 def main():
@@ -44,21 +41,12 @@ def main():
     for source, value in run.currents.items():
         print(f"current_{source[1:]}_ua = {abs(value) * 1e6:.3f}")
 
-    # Thresholds in the running loop, V2 through the zero comparator's preamplifier pole
-    table = run.table
-    preamp = table["xquant.xfront.xcomparator3.pop"] - table["xquant.xfront.xcomparator3.pon"]
-    estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
-        run.time, table["v2p"] - table["v2n"], table["xquant.ckc"], preamp, run.counts[:FIT_LAST + 1],
-        FIRST_RISE, decks.CLOCK_PERIOD, FIT_FIRST, env.vdd, PREAMP_CONSTANTS)
-    spice.progress(f"preamplifier pole {constant * 1e9:.2f} ns, gain {gain:.2f}")
-    for bit in range(len(estimates)):
-        spice.progress(f"threshold {bit}: {estimates[bit] * 1e3:7.1f} mV, error {errors[bit] * 1e3:5.1f} mV"
-                       + (f", levels bracket it within {widths[bit] * 1e3:.1f} mV" if bracketed[bit] else ", never crossed"))
-    print(f"preamp_pole_ns = {constant * 1e9:.3f}")
-    if bracketed.all():
-        print(f"threshold_error_mv = {errors.max() * 1e3:.2f}")
-    else:
-        spice.progress("a threshold was never crossed, so no threshold error is printed")
+    # Log the thresholds that the tone crossed
+    # The outer codes are rare at -6 dBFS, so the threshold row has a run of its own.
+    worst = run.thresholds(FIT_FIRST, FIT_LAST, env.vdd)
+    print(f"preamp_pole_ns = {run.preamp_constant * 1e9:.3f}")
+    if worst is None:
+        spice.progress("a threshold was never crossed in the tone")
 
 
 if __name__ == "__main__":

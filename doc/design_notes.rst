@@ -188,9 +188,9 @@ between samples instead of 0.44 V.
 
 Cause and fix: the latches' kickback pulled V2's common mode down during each
 decision. Each comparator now has a static preamplifier; the quantizer design
-notes give the details. The tone bench prints the worst threshold error of
-the running loop (row tone_threshold), with V2 taken through the zero
-comparator's preamplifier pole that it fits in the same run.
+notes give the details. The loop_threshold bench prints the worst threshold
+error of the running loop (row tone_threshold), with V2 taken through the
+zero comparator's preamplifier pole that it fits in the same run.
 
 Open: the slow tone run stops at a rising clock edge
 ----------------------------------------------------
@@ -239,14 +239,72 @@ comparator clock low. The same table then gives a gain of 2.93, a pole of
 1.05 ns and errors within 3 mV on the six thresholds that the levels bracket
 closely. The bench also logs how closely the levels bracket each threshold.
 
-Open: the tone does not cross the outer thresholds
---------------------------------------------------
+The tone does not cross the outer thresholds
+--------------------------------------------
 
 In the sign-off run of 2026-12-21 the tone bench printed no running-loop
 threshold error at typical or fast, because in clocks 100 to 399 of the
 -6 dBFS tone the loop never crossed the -225 mV threshold at typical or the
-+225 mV one at fast, and an unmeasured threshold gives no figure. With the
-preamplifiers the quantizer's gain is near 1, so V2 peaks at 0.38 to 0.43 V
-and the outer codes are rare. A longer record, or a second run at a larger
-amplitude for the threshold figure, is the next step; ``quantizer_tran``
-measures all seven thresholds at every corner meanwhile.
++225 mV one at fast, and an unmeasured threshold gives no figure.
+
+Cause: with the preamplifiers the quantizer's gain is near 1, so at -6 dBFS
+the outer codes are as rare as in an ideal loop. An ideal second-order
+error-feedback loop with eight levels spends 0.14% of its clocks in each
+outer code at -6 dBFS, about one clock in 700, and the tone tables agree
+(code 0 once and code 7 once in clocks 100 to 399 at fast, code 7 once at
+typical). Even where one was crossed, the levels bracketed it within
+32.6 mV only. No record that fits in the sign-off run would fix this at
+-6 dBFS.
+
+Fix: the row has a run of its own, ``loop_threshold``, which drives the
+whole modulator with a -2 dBFS 1.2 MHz tone of the 1.3 MHz band and judges
+every decision from clock 30 on. There the ideal loop spends 6.6% of its
+clocks in each outer code. The tone bench still logs the thresholds that its
+tone crossed. ``signoff sim`` runs on the extracted first integrator read
+the following worst errors, against 15 mV:
+
+=========  ==========  =========  ===============  ===================
+corner     clocks      worst      widest bracket   transient CPU time
+=========  ==========  =========  ===============  ===================
+typical    230         1.37 mV    9.6 mV           26.1 min
+fast       230         1.88 mV    6.5 mV           25.8 min
+typical    180         1.85 mV    7.5 mV           18.4 min
+slow       180         3.51 mV    15.2 mV          18.4 min
+=========  ==========  =========  ===============  ===================
+
+The bench runs 180 clocks to keep the sign-off run short. The slow run
+reached its end.
+
+The DAC units cannot meet both their matching and their delay budget
+--------------------------------------------------------------------
+
+The architecture asks each DAC unit for a sigma of at most 0.1% and a
+current delay of at most 1.5 ns. With the units at the rppd minimum width
+of 0.5 um, ``dac_units`` reads a mean unit sigma of 0.150% (DAC1) and
+0.146% (DAC2) over 10 samples, and ``dac_step`` a DAC1 delay of 1.547 ns,
+both at typical on the schematic.
+
+Cause: for a unit of fixed resistance R drawn from segments of width W, the
+length grows with W, so the area grows with W squared. The mismatch falls as
+1/W and the distributed capacitance rises as W squared, so sigma squared
+times delay depends only on the material and on R, not on the drawing.
+
+Three widths were run, each segment lengthened to keep 10.000 kohm (DAC1)
+and 6.667 kohm (DAC2), with ``signoff sim signoff/lullwake.toml dac_units
+dac_step --corner typical --schematic`` on a scratch copy:
+
+=======  ==================  ==================  ===============
+width    DAC1 unit sigma     DAC2 unit sigma     DAC1 delay
+=======  ==================  ==================  ===============
+0.5 um   0.150%              0.146%              1.547 ns
+0.75 um  0.094%              0.090%              2.546 ns
+1.0 um   0.068%              0.064%              3.804 ns
+=======  ==================  ==================  ===============
+
+No width meets both budgets: 0.1% needs about 0.72 um, where the delay is
+about 2.4 ns. The units stay at 0.5 um, where the delay budget is nearly
+met and the excess loop delay that the coefficients were solved with holds.
+Meeting both needs a lower unit resistance (a larger C1 and C2 for the same
+RC products), which changes the drawn first integrator, or a resistor with a
+better matching constant for its capacitance. Both rows stay open with
+their figures.

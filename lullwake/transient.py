@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import decks, spice
+from . import decks, quantizer, spice
 from .signals import MeasurementError, code_value, thermometer_count
 
 OUTPUTS = [f"d{bit}" for bit in range(7)]
@@ -12,6 +12,7 @@ GRID = 0.5e-9
 MAX_STEP = 0.5e-9
 TIMEOUT = 6000
 SAMPLE_OFFSET = 0.95 * decks.CLOCK_PERIOD
+PREAMP_CONSTANTS = np.arange(0.1e-9, 5.001e-9, 0.05e-9)
 
 # The flip-flops move D and the DAC gates on the falling clock edge. A sample
 # must come after that edge, its clock-to-gate delay and the DAC unit delay,
@@ -51,6 +52,23 @@ class Run:
     def at_samples(self, plus, minus):
         """A differential node pair at each sample instant."""
         return np.interp(self.instants, self.time, self.table[plus] - self.table[minus])
+
+    def thresholds(self, first_clock, last_clock, vdd):
+        """Thresholds of the running loop over a span of clocks, logged one a line.
+
+        V2 is taken through the zero comparator's preamplifier pole, fitted in the same
+        run. Returns the worst error, or None when a threshold was never crossed.
+        """
+        preamp = self.table["xquant.xfront.xcomparator3.pop"] - self.table["xquant.xfront.xcomparator3.pon"]
+        estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
+            self.time, self.table["v2p"] - self.table["v2n"], self.table["xquant.ckc"], preamp,
+            self.counts[:last_clock + 1], self.first_rise, decks.CLOCK_PERIOD, first_clock, vdd, PREAMP_CONSTANTS)
+        spice.progress(f"preamplifier pole {constant * 1e9:.2f} ns, gain {gain:.2f}")
+        for bit in range(len(estimates)):
+            spice.progress(f"threshold {bit}: {estimates[bit] * 1e3:7.1f} mV, error {errors[bit] * 1e3:5.1f} mV"
+                           + (f", levels bracket it within {widths[bit] * 1e3:.1f} mV" if bracketed[bit] else ", never crossed"))
+        self.preamp_constant = constant
+        return float(errors.max()) if bracketed.all() else None
 
     def peak(self, plus, minus, first_clock, last_clock):
         """Largest differential magnitude between two clocks, between samples too."""

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from lullwake import quantizer
+from lullwake import quantizer, transient
 from lullwake.coefficients import first_order
 from lullwake.signals import MeasurementError
 
@@ -183,3 +183,36 @@ def test_lag_fit_refuses_a_pole_at_the_end_of_the_search():
     time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(constant=3.9e-9)
     with pytest.raises(MeasurementError):
         quantizer.lag_fit(time, v2, preamp, CONSTANTS[:20], np.abs(preamp) < 0.15)
+
+
+def synthetic_run(scale=1.0):
+    """A transient Run holding the synthetic loop, V2 scaled so that the outer codes can go missing."""
+    time, v2, clock, preamp, counts, first_rise, _ = synthetic_loop()
+    if scale != 1.0:
+        v2 = scale * v2
+        lagged = first_order(time, v2, 1.2e-9)
+        preamp = 2.5 * np.clip(lagged, -0.1, 0.1)
+        edges = first_rise + 0.3e-9 + 20e-9 * np.arange(counts.size)
+        counts = (np.interp(edges, time, lagged)[:, None] > np.array(quantizer.DESIGN_THRESHOLDS)[None, :]).sum(axis=1)
+    run = object.__new__(transient.Run)
+    run.time = time
+    run.first_rise = first_rise
+    run.counts = counts
+    run.table = {"v2p": v2 / 2, "v2n": -v2 / 2, "xquant.ckc": clock,
+                 "xquant.xfront.xcomparator3.pop": preamp / 2, "xquant.xfront.xcomparator3.pon": -preamp / 2}
+    return run
+
+
+def test_run_thresholds_give_the_worst_error_when_every_threshold_is_crossed():
+    print("running-loop thresholds: every threshold crossed")
+    run = synthetic_run()
+    worst = run.thresholds(100, 299, 1.2)
+    assert worst is not None and worst < 0.007
+    assert abs(run.preamp_constant - 1.2e-9) < 0.1e-9
+
+
+def test_run_thresholds_give_no_figure_when_an_outer_code_is_missing():
+    print("running-loop thresholds: V2 too small to reach the outer codes")
+    run = synthetic_run(scale=0.5)
+    assert run.counts[100:].min() > 0 and run.counts[100:].max() < 7
+    assert run.thresholds(100, 299, 1.2) is None

@@ -99,7 +99,8 @@ Every modulator bench drives the modulator through the same sources: VDD through
 
 | bench | kind | what it prints |
 |---|---|---|
-| tone | trim search, then 400 clocks of the whole modulator with a -6 dBFS 500 kHz tone | sine-fit amplitude over clocks 100 to 399, supply current, peak V1 and V2, worst threshold error of the running loop |
+| tone | trim search, then 400 clocks of the whole modulator with a -6 dBFS 500 kHz tone | sine-fit amplitude over clocks 100 to 399, supply current, peak V1 and V2, the preamplifier pole of the running loop |
+| loop_threshold | trim search, then 180 clocks of the whole modulator with a -2 dBFS 1.2 MHz tone | worst threshold error of the running loop over clocks 30 to 179 |
 | wake | trim search, PD high for 0.5 us, then 4.5 us with a dc input at half full scale | worst 64-clock mean error from 3.0 to 4.5 us after release, signed static error |
 | ugf | trim search at 27 C and 1.2 V, then the first integrator's unity-gain frequency at the row's temperature and supply | error against 3.183 MHz, chosen TRIM1 code |
 | loops | both op-amps' loop gain in their integrators at all 16 codes, and the CMFB loops | lowest phase margins |
@@ -111,7 +112,7 @@ Every modulator bench drives the modulator through the same sources: VDD through
 
 The trim search runs at 27 C and 1.2 V for the corner's process. TRIM1 takes the code whose unity-gain frequency is closest to 1/(2 pi R1 C1) = 3.183 MHz. TRIM2 takes the code whose slope, |imag(H2)| at 1 MHz times 1 MHz, is closest to 1/(2 pi R2 C2) = 6.523 MHz; at 1 MHz OTA2's lag cannot turn Rz's response into an imaginary part. The search fails if it picks code 0 or 15. With the clock stopped the loop is open, so a bench-only servo holds each integrator's differential dc point; it leaves the common mode alone and is negligible above a few hertz.
 
-The tone bench's threshold error takes V2 through the zero comparator's preamplifier pole, which it fits in the same run to the preamplifier's output while V2 is within 40 mV of zero, and brackets each threshold between the highest level decided low and the lowest decided high.
+At -6 dBFS an ideal loop visits each outer code about once in 700 clocks, so the running loop's thresholds are measured with a -2 dBFS 1.2 MHz tone, which crosses every threshold many times in 150 clocks. The loop_threshold bench's threshold error takes V2 through the zero comparator's preamplifier pole, which it fits in the same run to the preamplifier's output while V2 is within 40 mV of zero, and brackets each threshold between the highest level decided low and the lowest decided high.
 
 ## Documents
 
