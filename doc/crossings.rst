@@ -280,7 +280,11 @@ crossing, 343 MHz) is met. The same bench on ``signoff/lullwake.toml``
 takes about 9% off at 85 C. In the same run the gain falls to 60.8 dB
 against the 60 dB of ``ota1_a0`` and the output common mode rises to
 0.660 V, which together point to a device of OTA1 near the edge of
-saturation at 1.14 V and 85 C. This has not been analysed further.
+saturation at 1.14 V and 85 C. This has not been analysed further. After the
+op-amps' pb diode was changed, a rerun of the same bench at ``ff_hot_low``
+(``signoff sim crossings/lullwake.toml ota1_ol --corner ff_hot_low``,
+schematic, commit 36a8e63) read 146.4 MHz again, with 60.8 dB of gain and
+0.658 V of output common mode.
 
 **First integrator at code 8 with slow passives.** At ``ff_wcs`` the
 extracted first integrator reads 2.416 MHz at code 8, 4% above the 2.32 MHz
