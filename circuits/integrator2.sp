@@ -15,11 +15,14 @@ xr2n3 r2n2 yn vss rppd w=0.5u l=12.855u
 * op-amp, yp on the inverting input
 xota yn yp outp outn vcm ibn pd vdd vss ota2
 
-* trimmed feedback capacitors with the zero resistor
-xbankp yp zp t0 t1 t2 t3 vdd vss capbank2
-xbankn yn zn t0 t1 t2 t3 vdd vss capbank2
-xrzp zp outp vss rppd w=0.5u l=37.82u ; Rz = 19.35 kohm, direct DAC2 path to the quantizer
-xrzn zn outn vss rppd w=0.5u l=37.82u
+* zero resistor and trimmed feedback capacitors
+* Rz sits on the virtual ground and the bank's switch side on the output.
+* The switches' junctions then load the op-amp output instead of the
+* virtual ground, where they slowed OTA2's loop.
+xrzp yp zp vss rppd w=0.5u l=34.28u ; Rz = 17.55 kohm, direct DAC2 path to the quantizer
+xrzn yn zn vss rppd w=0.5u l=34.28u
+xbankp outp zp t0 t1 t2 t3 vdd vss capbank2
+xbankn outn zn t0 t1 t2 t3 vdd vss capbank2
 
 * feedback DAC, outp sources into the positive side
 xdac yp yn vrefp vrefn

@@ -32,32 +32,32 @@ xm3a o1a vcas d1a vss sg13_lv_nmos w=20u l=0.5u ng=4
 xm3b o1b vcas d1b vss sg13_lv_nmos w=20u l=0.5u ng=4
 
 * first-stage loads, fixed part
-xm5fa o1a pb vdd vdd sg13_lv_pmos w=36u l=2u ng=6 ; 30 uA, long for output resistance and flicker
-xm5fb o1b pb vdd vdd sg13_lv_pmos w=36u l=2u ng=6
+xm5fa o1a pb vdd vdd sg13_lv_pmos w=40u l=2u ng=8 ; 33 uA, long for output resistance and flicker
+xm5fb o1b pb vdd vdd sg13_lv_pmos w=40u l=2u ng=8
 
 * first-stage loads, CMFB part
-xm5ca o1a cmc vdd vdd sg13_lv_pmos w=6u l=1u ng=1 ; 10 uA, a quarter of the load sets the CM loop gain
-xm5cb o1b cmc vdd vdd sg13_lv_pmos w=6u l=1u ng=1
+xm5ca o1a cmc vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 7 uA, a sixth of the load keeps the CM crossing below 20 MHz
+xm5cb o1b cmc vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
 * second stage
-xm6a outp o1a vdd vdd sg13_lv_pmos w=30u l=0.25u ng=6
-xm6b outn o1b vdd vdd sg13_lv_pmos w=30u l=0.25u ng=6
-xm7a outp ibn ft_7a vss sg13_lv_nmos w=36u l=1u ng=6 ; 90 uA
-xm7b outn ibn ft_7b vss sg13_lv_nmos w=36u l=1u ng=6
-xft_7a ft_7a pdb vss vss sg13_lv_nmos w=16u l=0.13u ng=2
-xft_7b ft_7b pdb vss vss sg13_lv_nmos w=16u l=0.13u ng=2
+xm6a outp o1a vdd vdd sg13_lv_pmos w=50u l=0.25u ng=10 ; scaled with xm7, so o1 keeps its level
+xm6b outn o1b vdd vdd sg13_lv_pmos w=50u l=0.25u ng=10
+xm7a outp ibn ft_7a vss sg13_lv_nmos w=60u l=1u ng=10 ; 150 uA, second pole above the faster crossing
+xm7b outn ibn ft_7b vss sg13_lv_nmos w=60u l=1u ng=10
+xft_7a ft_7a pdb vss vss sg13_lv_nmos w=26u l=0.13u ng=4
+xft_7b ft_7b pdb vss vss sg13_lv_nmos w=26u l=0.13u ng=4
 
 * Miller compensation
-xcca o1a zca cap_cmim w=20u l=20u
-xrza zca outp vss rppd w=1u l=9.5u ; 2.5 kohm, zero near the loop crossing for phase lead
-xccb o1b zcb cap_cmim w=20u l=20u
-xrzb zcb outn vss rppd w=1u l=9.5u
+xcca o1a zca cap_cmim w=16u l=16u ; 0.4 pF, loop crossing near 90 MHz for the Rz step
+xrza zca outp vss rppd w=1u l=12.5u ; 3.3 kohm, keeps the lead zero from moving up with the smaller cap
+xccb o1b zcb cap_cmim w=16u l=16u
+xrzb zcb outn vss rppd w=1u l=12.5u
 
 * output CM sense
 xrsa outp cms vss rppd w=0.5u l=155u ; 80 kohm
 xrsb outn cms vss rppd w=0.5u l=155u
-xcsa outp cms cap_cmim w=6u l=6u
-xcsb outn cms cap_cmim w=6u l=6u
+xcsa outp cms cap_cmim w=10u l=10u ; large against the cms gates, so the sense adds little lag
+xcsb outn cms cap_cmim w=10u l=10u
 
 * CMFB error amplifier
 xm11a cmc cms tcm vss sg13_lv_nmos w=5u l=1u ng=1
