@@ -140,7 +140,7 @@ from a run of one bench at one corner during design.
        unity-gain frequency, as the first circuit did, still lets OTA2's
        lag turn part of Rz's response into the imaginary part.
      - medium
-     - The search reads |imag(H2)| at 1 MHz, where OTA2's lag is negligible,
+     - The search reads \|imag(H2)\| at 1 MHz, where OTA2's lag is negligible,
        and compares it times 1 MHz with 1/(2 pi R2 C2).
      - A search run on the schematic at code 8 read the slope as 6.10,
        6.11, 6.37 and 6.85 MHz at 0.2, 1, 4 and 6.5 MHz, and 6.95 MHz by
