@@ -46,10 +46,13 @@ xm10 xa pop tail vss sg13_lv_nmos w=2u l=0.5u ng=1
 xm12 xb pon tail vss sg13_lv_nmos w=2u l=0.5u ng=1
 
 * cross-coupled latch
-xm14 outa outb xa vss sg13_lv_nmos w=3u l=0.4u ng=1
+* The PMOS are short and narrow for a faster decision at -40 C and 1.14 V. Each NMOS pair
+* tried at 0.15 to 0.3 um stopped the offset bench or the slow tone run at a clock edge
+* with timestep too small, so the NMOS stay at 3u/0.4u.
+xm14 outa outb xa vss sg13_lv_nmos w=3u l=0.4u ng=1 ; offset divided by the latch pair and preamplifier gain
 xm15 outb outa xb vss sg13_lv_nmos w=3u l=0.4u ng=1
-xm16 outa outb vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
-xm17 outb outa vdd vdd sg13_lv_pmos w=3u l=0.3u ng=1
+xm16 outa outb vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1 ; small gate load on outa and outb
+xm17 outb outa vdd vdd sg13_lv_pmos w=2u l=0.2u ng=1
 
 * reset switches
 xm18 outa clki vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

@@ -143,3 +143,108 @@ unit 0 stayed on and its lines never made the edge that turns it off.
 
 Fix: four clocks follow the last sweep instead of two, so V2 is below
 -240 mV at the last of them.
+
+The slow tone run stopped while the zero comparator decided
+-----------------------------------------------------------
+
+The slow tone run (extracted first integrator, ``signoff sim``) stopped at
+4.93081 us, 0.8 ns after a rising clock edge, with a timestep too small at
+node vdd. The zero comparator was deciding from -13 mV at its preamplifier
+output, and both StrongARM outputs rested near 0.5 V for about 0.2 ns
+before they parted.
+
+The stop was looked for on the quantizer alone at the slow corner, with its
+own clock buffer, ladder and bias block and the gate-line loads of the
+quantizer bench. V2 was played from the saved stop through 700 ohm a side
+(OTA2's output resistance as ``comparator_tran`` takes it), and a V2 offset
+was swept over 0 to 13 mV in 17 runs of 56 ns, through the zero
+comparator's tie at 6.75 mV. None stopped, so the stop does not reproduce
+on the small circuit (schematic, about 40 CPU seconds a run). One run, at
+10.5 mV, failed its initial operating point before the transient began.
+
+Cause: with the long cross-coupled pair the latch regenerates slowly at
+-40 C and 1.14 V, which keeps it longer in the region where the stop was
+seen. The stop itself is not set by the regeneration, as the next note
+shows.
+
+Fix: the cross-coupled PMOS are 2u/0.2u instead of 3u/0.3u, with less gate
+load on outa and outb, and the NMOS keep 3u/0.4u. Decision times and offset
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - 3u/0.3u PMOS
+     - 2u/0.2u PMOS
+   * - ``decide_zero_ns``
+     - ``comparator_tran``, slow
+     - 0.957 ns
+     - 0.868 ns
+   * - outputs apart by vdd/2 after the comparator clock, V2 offset 0
+     - quantizer on the stop's V2, slow
+     - 0.73 ns
+     - 0.62 ns
+   * - the same at the tie
+     - quantizer on the stop's V2, slow
+     - 0.78 ns
+     - 0.71 ns
+   * - ``offset_sigma_mv``, samples 1 and 2
+     - ``comparator_offset``, typical
+     - 5.33 mV (worst)
+     - 5.06 and 3.94 mV
+
+The 0.957 ns and 5.33 mV come from the sign-off run that the README
+quotes. The new ``comparator_tran`` reads 0.757 ns at typical and 0.686 ns at
+fast.
+
+The slow tone run with this latch passed the first rising edge, where a
+shorter latch stopped (next note).
+
+Shorter latch NMOS stopped the transient at a clock edge
+--------------------------------------------------------
+
+The first faster latches also shortened the cross-coupled NMOS. Each one
+stopped a transient with a timestep too small at node vdd (schematic
+comparators in every run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS, PMOS
+     - run
+     - stop
+   * - 2u/0.15u, 2u/0.15u
+     - ``comparator_offset``, typical, sample 1 (4.2 CPU minutes with sample 2)
+     - 385.34 ns, 0.34 ns after a rising edge
+   * - 2u/0.2u, 2u/0.2u
+     - ``tone``, slow, extracted (52 CPU seconds)
+     - 50.65 ns, the first rising edge after PD
+   * - 2u/0.2u, 3u/0.3u
+     - the same tone deck to 56 ns (15 CPU seconds)
+     - 50.78 ns
+   * - 2u/0.3u, 2u/0.3u
+     - the same tone deck to 56 ns (14 CPU seconds)
+     - 50.88 ns
+   * - 3u/0.3u, 2u/0.2u
+     - ``comparator_offset``, typical, sample 2 (2.6 CPU minutes with sample 1)
+     - 245.00 ns, on the rising edge itself
+
+At the first edge of the tone run the preamplifiers are still near
+balance, 10 ns after PD falls, so all seven latches start from a near tie
+and their outputs sat at 0.52 to 0.54 V. In the offset bench at 385.34 ns
+all 21 latches were mid-decision. At 245.00 ns, however, every latch was
+still in reset and no node moved faster than 2 mV/ns.
+
+Cause: not found. Newton fails at node vdd at every step down to 1e-21 s,
+and still fails with 100 iterations a timepoint (``itl4``), with KLU in
+place of Sparse, with gmin at 1e-11 and with a 2 pF decoupling capacitor on
+vdd. Reruns with the same deck stop at the same time, and any change to the
+circuit moves the stop or removes it. Ideal resistors as preamplifier loads
+ran two of the decks past their stop and stopped a third at 145.00 ns, again on a
+rising edge with the latches in reset. A reltol of 1e-4 instead of 1e-3 ran
+the tone deck through its first edge.
+
+Fix: the NMOS stay at 3u/0.4u. With the 2u/0.2u PMOS alone, the tone deck
+ran through its first edge and both offset samples ran to the end.
