@@ -194,10 +194,24 @@ load on outa and outb, and the NMOS keep 3u/0.4u. Decision times and offset
      - ``comparator_offset``, typical
      - 5.33 mV (worst)
      - 5.06 and 3.94 mV
+   * - ``threshold_error_mv``
+     - ``quantizer_tran``, slow
+     - 4.00 mV
+     - 3.99 mV
+   * - the same, samples 1 to 3
+     - ``quantizer_tran``, slow
+     -
+     - 4.78 to 9.02 mV
+   * - power-down current
+     - ``pd``, fast
+     - 0.676 uA
+     - 0.676 uA
 
-The 0.957 ns and 5.33 mV come from the sign-off run that the README
-quotes. The new ``comparator_tran`` reads 0.757 ns at typical and 0.686 ns at
-fast.
+The bench figures for the 3u/0.3u PMOS come from the sign-off run that the
+README quotes, and the quantizer runs on the stop's V2 are the ones above. The new ``comparator_tran`` reads 0.757 ns at typical and
+0.686 ns at fast, and each ``comparator_tran`` run takes about 35 CPU
+seconds, the ``quantizer_tran`` run at slow 7 CPU minutes, the same with
+samples 24 and ``pd`` 3.
 
 The slow tone run with this latch passed the first rising edge, where a
 shorter latch stopped (next note).
