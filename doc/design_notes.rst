@@ -222,6 +222,15 @@ pair or less load on outa and outb), and a tighter transient tolerance,
 which ran the quantizer bench through a similar stop at 1.6 times the CPU
 time.
 
+With the latch PMOS at 2u/0.2u instead of 3u/0.3u the slow tone run reached
+its end (-5.99 dBFS, extracted first integrator, ``signoff sim``, 41 CPU
+minutes). The regeneration is not the cause, however. While the latch was
+being resized, the same stop was met with every latch still in reset, on a
+rising edge of the offset bench, and shorter latch NMOS stopped the slow
+tone run at its first edge. The cause is still open. The quantizer design
+notes list those runs. A reltol of 1e-4 ran the tone deck through its
+first-edge stop.
+
 The running-loop threshold fit read the preamplifier's gain as 1.1
 ------------------------------------------------------------------
 

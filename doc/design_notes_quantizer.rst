@@ -213,8 +213,12 @@ README quotes, and the quantizer runs on the stop's V2 are the ones above. The n
 seconds, the ``quantizer_tran`` run at slow 7 CPU minutes, the same with
 samples 24 and ``pd`` 3.
 
-The slow tone run with this latch passed the first rising edge, where a
-shorter latch stopped (next note).
+With this latch the slow tone run (extracted first integrator,
+``signoff sim``, 41 CPU minutes) reached its end at -5.99 dBFS. Its
+running-loop thresholds lie within 3 mV of design, except the -225 mV one,
+which the levels bracket only within 50.5 mV and which reads 21.6 mV off.
+Because the cause of the stop was not found (next note), another change to
+the circuit or the bench can bring it back.
 
 Shorter latch NMOS stopped the transient at a clock edge
 --------------------------------------------------------
