@@ -161,6 +161,10 @@ was swept over 0 to 13 mV in 17 runs of 56 ns, through the zero
 comparator's tie at 6.75 mV. None stopped, so the stop does not reproduce
 on the small circuit (schematic, about 40 CPU seconds a run). One run, at
 10.5 mV, failed its initial operating point before the transient began.
+The deck of ``comparator_offset``, which steps 21 comparators through their
+ties in 1.5 mV steps, did not stop at the slow corner either, with the ss
+models or with two mismatch draws (seeds 1 and 3), for the old latch or
+the new one (2 to 2.7 CPU minutes a run).
 
 Cause: with the long cross-coupled pair the latch regenerates slowly at
 -40 C and 1.14 V, which keeps it longer in the region where the stop was
@@ -209,7 +213,8 @@ load on outa and outb, and the NMOS keep 3u/0.4u. Decision times and offset
 
 The bench figures for the 3u/0.3u PMOS come from the sign-off run that the
 README quotes, and the quantizer runs on the stop's V2 are the ones above. The new ``comparator_tran`` reads 0.757 ns at typical and
-0.686 ns at fast, and each ``comparator_tran`` run takes about 35 CPU
+0.686 ns at fast, where its deck rerun with the 3u/0.3u PMOS reads 0.876
+and 0.811 ns, and each ``comparator_tran`` run takes about 35 CPU
 seconds, the ``quantizer_tran`` run at slow 7 CPU minutes, the same with
 samples 24 and ``pd`` 3.
 
