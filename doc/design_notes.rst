@@ -231,6 +231,44 @@ tone run at its first edge. The cause is still open. The quantizer design
 notes list those runs. A reltol of 1e-4 ran the tone deck through its
 first-edge stop.
 
+With the faster OTA2 and integrator 2's bank moved to the output side of Rz
+as well, the slow tone run and the slow loop_threshold run both stop at
+50.83 ns, 0.8 ns after the first rising clock edge and 10.8 ns after PD
+falls (``signoff sim``, extracted first integrator, each run once). The
+stop repeats in 12 s on a copy of the tone deck cut at 60 ns. At that edge
+all seven latches decide together, while V2's common mode is still near
+0.15 V and the preamplifiers are not yet biased, and the last accepted step
+before the stop is 110 ps long, across the latches' regeneration. These
+were run on the cut deck:
+
+=============================================  ===========================
+change                                         result
+=============================================  ===========================
+none                                           stop at 50.83 ns
+reltol 2e-3                                    runs past 60 ns
+reltol 1e-4                                    runs past 60 ns, with about
+                                               twice the CPU time of
+                                               reltol 2e-3
+trapezoidal integration                        runs past 60 ns
+trtol 3                                        runs past 60 ns; a 1 us
+                                               typical run took 28% more
+                                               CPU time
+trtol 1                                        runs past 60 ns
+maximum step 0.25 ns                           stop at 50.83 ns
+vntol 10 uV, abstol 0.1 nA                     stop at 50.83 ns
+sparse solver in place of KLU                  stop at 50.83 ns, 23 times
+                                               the CPU time
+comparator clock held low until 30 to 55 ns    stop at 75.76 ns, at the
+after PD falls (a weak RC in the quantizer's   first decision after the
+power block)                                   hold
+=============================================  ===========================
+
+The hold moved the stop to the first decision that followed it, with V2's
+common mode still near 0.15 V, so it was not kept. The changes that pass
+are tolerance changes that alter the whole trajectory, so a pass on the cut
+deck says nothing about the rest of the run. The slow tone_corners and
+tone_threshold rows stay open with this stop.
+
 The running-loop threshold fit read the preamplifier's gain as 1.1
 ------------------------------------------------------------------
 

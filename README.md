@@ -5,7 +5,7 @@ lullwake is a second-order continuous-time delta-sigma modulator IP in IHP SG13G
 ## Block diagram
 
 ```
-          R1 (40k)       C1 bank (TRIM1)           R2 (20k)   C2 bank (TRIM2) + Rz (19.35k)
+          R1 (40k)       C1 bank (TRIM1)           R2 (20k)   Rz (17.55k) + C2 bank (TRIM2)
  VINP/N --/\/\--+--[ ota1 ]--+-- V1 --/\/\--+--[ ota2 ]--+-- V2 --> 7 preamplifiers + StrongARM latches
                 |  integrator1 (drawn)      |  integrator2           on an rppd ladder (VREFP..VREFN)
             dac1 (7 x 210k)              dac2 (7 x 187k)                  |  CLK rise: decide
