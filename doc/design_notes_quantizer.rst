@@ -271,3 +271,19 @@ the tone deck through its first edge.
 
 Fix: the NMOS stay at 3u/0.4u. With the 2u/0.2u PMOS alone, the tone deck
 ran through its first edge and both offset samples ran to the end.
+
+Open: the fast quantizer run does not finish, and one fast mismatch sample misses
+---------------------------------------------------------------------------------
+
+After the latch and OTA2 changes the quantizer bench's rows ran at the fast
+corner for the first time with mismatch samples (``signoff sim
+signoff/lullwake.toml quantizer_tran --corner fast``, commit a3e4ff4, with
+other runs beside it). The nominal run had not finished after the bench's
+25 minutes, where the same bench took 8.1 minutes at fast before those
+changes. Its operating point needed source stepping, and a copy of the deck
+cut at 0.6 us had not finished after 6 minutes. The three mismatch samples at
+fast finished in about 9 minutes each. Their worst errors were 10.26 to
+15.15 mV, and sample 2 read 15.15 mV on the -225 mV threshold against
+15 mV, with a sigma of 7.8 mV on that threshold over the three samples.
+
+Cause: not analysed yet for either. Both rows stay open at fast.
