@@ -121,9 +121,8 @@ from a run of one bench at one corner during design.
        integrator with a bench servo.
      - ``ota1_offset``: sigma 0.283 mV over 100 samples at typical
        against 0.37 mV. ``static_error`` with 10 fixed-seed samples: worst
-       0.164% FS at typical against 0.446% FS; ``signoff sim`` of the same
-       bench at slow and fast gave 0.184 and 0.141% FS. The sign-off run
-       draws the samples at typical only.
+       0.164, 0.184 and 0.141% FS at typical, slow and fast against
+       0.446% FS (sign-off run of commit 9a09fb5, 10 samples a corner).
    * - R10
      - The 2 uA power-down row counted the analog blocks only, while the
        always-powered logic that drives DOUT and READY leaks from VDD.
@@ -158,12 +157,14 @@ from a run of one bench at one corner during design.
        one side of V2 with its own tap; the quantizer bench drives V2
        through OTA2's real output; the tone bench prints the running loop's
        worst threshold error.
-     - ``quantizer_tran``: worst threshold error 2.07, 4.00 and 2.87 mV at
-       typical, slow and fast, 6.71 mV over 3 mismatch samples at typical,
-       against 15 mV. The tone's running-loop figure is open: at -6 dBFS
-       the loop never crossed the -225 mV threshold at typical or the
-       +225 mV one at fast in clocks 100 to 399, so the bench printed no
-       worst error; the other six read within 1.3 and 2.5 mV. Listed in
+     - Sign-off run of commit 9a09fb5: ``quantizer_tran`` worst threshold
+       error 2.00 and 3.81 mV at typical and slow, and 10.23, 9.00 and
+       15.15 mV over 3 mismatch samples at typical, slow and fast, against
+       15 mV; the nominal fast run did not finish within 25 minutes. The
+       running-loop figure comes from ``loop_threshold``, a -2 dBFS 1.2 MHz
+       tone, because at -6 dBFS the outer codes come about once in 700
+       clocks: 2.22 mV at typical and 9.53 mV at fast; the slow run stopped
+       at its first clock edge. The fast and slow misses are listed in
        ``signoff/pending``.
    * - R13
      - OTA2's bandwidth and lag left l[1] to l[5] 24% low.
@@ -220,9 +221,9 @@ from a run of one bench at one corner during design.
      - high
      - Each pair compares one side of V2 with its own tap; the low-tap
        pair's tail stays saturated at the slow corner.
-     - As R12; ``comparator_offset``: rms offset 5.33 mV over two samples
-       of 21 comparators at typical, against 10 mV. ``quantizer_tran`` at
-       slow with 3 mismatch samples (``signoff sim``): worst 9.0 mV.
+     - As R12; ``comparator_offset``: rms offset 5.06 mV over two samples
+       of 21 comparators at typical, against 10 mV (sign-off run of commit
+       9a09fb5).
    * - R19
      - The random budget did not close with a 0.4 mV OTA1, its loads and R1
        of 4 segments.

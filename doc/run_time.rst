@@ -48,32 +48,35 @@ The rows of the locked limits therefore fix the order for lullwake:
      - tone at slow and fast
 
 The project cannot move tone ahead of wake, loops and ugf without changing
-the locked row order. What it can do is keep the runs ahead of tone short.
-In the sign-off run of 2026-12-21 (``.ci/run`` on a clean clone, commit
-50afa90, eight cores) the three loops runs took about a minute each and the
-18 ugf points about 40 s each, so the tone runs started 2.6 minutes (typical)
-and 3.2 minutes (slow, fast) into the lullwake run. The project's own rows
-then shared the two cores left beside the three wake and three tone runs.
+the locked row order. What it can do is keep the runs ahead of tone short,
+and put its own longest row first. The project's first row is
+tone_threshold, so the three loop_threshold runs start beside the tone
+runs. In the sign-off run of 2026-12-21 (``.ci/run`` on a clean clone,
+commit 9a09fb5, eight cores) the three loops runs took about a minute each
+and the 18 ugf points about 40 s each, so the tone runs started 2.3 minutes
+(typical) and 2.8 minutes (slow, fast) into the lullwake run, and the
+loop_threshold runs 2.8 to 4.1 minutes in. The quantizer runs followed from
+5.7 minutes on, and the short block benches once the wake runs had ended.
 
 Whole run
 ---------
 
-That ``.ci/run`` took 53.5 minutes of wall time: under a minute for the
+That ``.ci/run`` took 53.2 minutes of wall time: under a minute for the
 tests and the layout, about 1.5 minutes for ``signoff/integrator1.toml``
 (DRC, LVS, extraction, the alone bench and the layout fault), and
-49.6 minutes for the spec group of ``signoff/lullwake.toml`` plus 2.6
+49.0 minutes for the spec group of ``signoff/lullwake.toml`` plus 2.6
 minutes for its planted fault. The 400-clock tone transients at typical and
-fast, 47 minutes each on the extracted first integrator, set the time. The
-slow tone run stopped at 4.93 us after 31 minutes (``signoff/pending``); had
-it run to its end, as it did in a ``signoff sim`` run with TRIM2 6 (54
-minutes of transient with other runs beside it), the whole run would have
-taken about an hour.
+fast, 46 minutes each on the extracted first integrator, set the time. The
+slow tone and loop_threshold runs stopped after under a minute (the first
+clock edge), and the nominal quantizer run at fast was stopped by its
+25-minute time-out. Had the slow tone run reached its end, it would have
+taken about 41 minutes, as in a ``signoff sim`` run before the OTA2 change,
+and the whole run would still have ended near 53 minutes.
 
-The 400-clock tone transient is the longest run, and at 47 minutes it is
+The 400-clock tone transient is the longest run, and at 46 minutes it is
 well over the 20 minutes wanted for it. Its time goes into loading the
 devices (about 85% of the transient time in the ngspice logs) at about 3.8
-Newton iterations a timepoint. The changes above shortened everything that
-runs before it, not the transient itself.
+Newton iterations a timepoint.
 
 CPU time of each bench
 ----------------------
@@ -131,10 +134,10 @@ whole-modulator benches are given for comparison.
      - 14 s
      - transient with the clock stopped; its row is at fast only
 
-The sign-off run of 2026-12-21 ran eight simulations at once on eight cores,
-with the first integrator extracted. Each figure is the wall time of one
-run from its start to its last log, which with one ngspice thread per run is
-close to its CPU time.
+The sign-off run of 2026-12-21 (commit 9a09fb5) ran eight simulations at
+once on eight cores, with the first integrator extracted. Each figure is the
+wall time of one run from its start to its last log, which with one ngspice
+thread per run is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -145,19 +148,24 @@ close to its CPU time.
      - fast
      - notes
    * - tone
-     - 46.9 min
-     - stopped after 31.5 min
-     - 46.4 min
+     - 46.1 min
+     - stopped after 0.6 min
+     - 46.1 min
      - search on KLU and the 400-clock transient
+   * - loop_threshold
+     - 22.3 min
+     - stopped after 0.7 min
+     - 21.7 min
+     - search and the 180-clock transient
    * - wake
+     - 27.5 min
      - 28.5 min
-     - 30.1 min
-     - 28.4 min
+     - 27.3 min
      - search and the 5 us transient
    * - loops
-     - 1.2 min
-     - 1.2 min
      - 1.1 min
+     - 1.1 min
+     - 1.0 min
      - all 16 codes of both op-amps and both CMFB loops
    * - ugf
      - 0.5 to 0.7 min
@@ -167,18 +175,18 @@ close to its CPU time.
    * - pd
      -
      -
-     - 2.9 min
+     - 3.0 min
      - the operating point of the extracted netlist, PD high
    * - quantizer_tran
-     - 8.3 min
-     - 8.8 min
-     - 8.1 min
-     - 6.4 to 6.8 min for each of 3 mismatch samples at typical
+     - 8.5 min
+     - 8.4 min
+     - stopped at 25 min
+     - 6.4 to 10.3 min for each of 3 mismatch samples a corner
    * - coefficients
-     - 5.3 min
-     - 6.3 min (failed)
-     - 5.0 min
-     - search, AC and pulse transient on KLU; the slow operating point failed
+     - 4.8 min
+     - 5.2 min
+     - 4.7 min
+     - search, AC and pulse transient on KLU
 
 Trim search and loop gain
 -------------------------
