@@ -286,4 +286,7 @@ fast finished in about 9 minutes each. Their worst errors were 10.26 to
 15.15 mV, and sample 2 read 15.15 mV on the -225 mV threshold against
 15 mV, with a sigma of 7.8 mV on that threshold over the three samples.
 
+The sign-off run of commit 9a09fb5 repeated both: the nominal fast run was
+stopped by its time-out, and the samples read 10.26, 15.15 and 10.94 mV.
+
 Cause: not analysed yet for either. Both rows stay open at fast.
