@@ -20,10 +20,7 @@ def main():
     trim1, trim2, _ = trim.search(env)
 
     # Drive the tone differential about vcm
-    side = 10 ** (TONE_DBFS / 20) * decks.FULL_SCALE / 2
-    vcm = env.params["vcm"]
-    vinp = f"sin({vcm:g} {side:g} {TONE_HZ:g} {FIRST_RISE:g})"
-    vinn = f"sin({vcm:g} {-side:g} {TONE_HZ:g} {FIRST_RISE:g})"
+    vinp, vinn = decks.tone_pair(env.params["vcm"], TONE_DBFS, TONE_HZ, FIRST_RISE)
     window = (FIRST_RISE + JUDGED_FIRST * decks.CLOCK_PERIOD, FIRST_RISE + CLOCKS * decks.CLOCK_PERIOD)
     run = transient.simulate(env, "loop_threshold", vinp, vinn, decks.pd_pulse(env.vdd, RELEASE), FIRST_RISE,
                              CLOCKS, trim1, trim2, window)

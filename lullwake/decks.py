@@ -81,6 +81,13 @@ def clock_pulse(vdd, first_rise):
     return f"pulse(0 {vdd:g} {first_rise:g} 100p 100p {CLOCK_PERIOD / 2 - 100e-12:g} {CLOCK_PERIOD:g})"
 
 
+def tone_pair(vcm, dbfs, frequency, start):
+    """Input sources of a differential tone about vcm, dbfs of full scale, starting at start."""
+    side = 10 ** (dbfs / 20) * FULL_SCALE / 2
+    return (f"sin({vcm:g} {side:g} {frequency:g} {start:g})",
+            f"sin({vcm:g} {-side:g} {frequency:g} {start:g})")
+
+
 def pd_pulse(vdd, release):
     """PD high from the start, falling at the release time."""
     return f"pwl(0 {vdd:g} {release:g} {vdd:g} {release + 100e-12:g} 0)"

@@ -163,3 +163,11 @@ def test_pulse_deck_names_ota1_nodes_as_the_netlist_has_them(tmp_path):
     text = coefficients.nodesets(netlist)
     assert "v(xint1.xota_tail)=0.3" in text and "v(xint1.xota_cmn)=0.4" in text and "xota." not in text.split("xint2")[0]
     assert "v(xint2.xota.tail)=0.15" in text
+
+
+def test_tone_pair_is_differential_at_its_level():
+    print("tone pair: -6 dBFS about 0.6 V")
+    plus, minus = decks.tone_pair(0.6, -6, 500e3, 50e-9)
+    assert plus == "sin(0.6 0.200475 500000 5e-08)"
+    assert minus == "sin(0.6 -0.200475 500000 5e-08)"
+    assert decks.tone_pair(0.6, 0, 1.2e6, 0)[0] == "sin(0.6 0.4 1.2e+06 0)"
