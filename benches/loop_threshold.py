@@ -26,8 +26,8 @@ def main():
                              CLOCKS, trim1, trim2, window)
 
     # Judge every decision after the loop has started
-    worst = run.thresholds(JUDGED_FIRST, CLOCKS - 1, env.vdd)
-    print(f"preamp_pole_ns = {run.preamp_constant * 1e9:.3f}")
+    worst, constant = run.thresholds(JUDGED_FIRST, CLOCKS - 1, env.vdd)
+    print(f"preamp_pole_ns = {constant * 1e9:.3f}")
     print(f"v1_peak_v = {run.peak('v1p', 'v1n', JUDGED_FIRST, CLOCKS - 1):.4f}")
     print(f"v2_peak_v = {run.peak('v2p', 'v2n', JUDGED_FIRST, CLOCKS - 1):.4f}")
     print(f"trim1_code = {trim1}")

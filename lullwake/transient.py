@@ -57,7 +57,8 @@ class Run:
         """Thresholds of the running loop over a span of clocks, logged one a line.
 
         V2 is taken through the zero comparator's preamplifier pole, fitted in the same
-        run. Returns the worst error, or None when a threshold was never crossed.
+        run. Returns the worst error, or None when a threshold was never crossed, and the
+        fitted pole.
         """
         preamp = self.table["xquant.xfront.xcomparator3.pop"] - self.table["xquant.xfront.xcomparator3.pon"]
         estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
@@ -67,8 +68,7 @@ class Run:
         for bit in range(len(estimates)):
             spice.progress(f"threshold {bit}: {estimates[bit] * 1e3:7.1f} mV, error {errors[bit] * 1e3:5.1f} mV"
                            + (f", levels bracket it within {widths[bit] * 1e3:.1f} mV" if bracketed[bit] else ", never crossed"))
-        self.preamp_constant = constant
-        return float(errors.max()) if bracketed.all() else None
+        return (float(errors.max()) if bracketed.all() else None), constant
 
     def peak(self, plus, minus, first_clock, last_clock):
         """Largest differential magnitude between two clocks, between samples too."""

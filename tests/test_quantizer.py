@@ -131,11 +131,11 @@ def test_delay_of_a_shifted_ramp():
         quantizer.delay(time, source, target, 5e-9, "rise")
 
 
-def synthetic_loop(constant=1.2e-9, shift=None, sign=1):
+def synthetic_loop(constant=1.2e-9, shift=None, sign=1, scale=1.0):
     """A running-loop record: V2, a preamplifier output one pole behind it, the comparator clock and the counts."""
     period, first_rise, clocks = 20e-9, 50e-9, 300
     time = np.arange(0, first_rise + clocks * period, 0.5e-9)
-    v2 = 0.3 * np.sin(2 * np.pi * 3.3e6 * time) + 0.1 * np.sin(2 * np.pi * 11.7e6 * time + 1)
+    v2 = scale * (0.3 * np.sin(2 * np.pi * 3.3e6 * time) + 0.1 * np.sin(2 * np.pi * 11.7e6 * time + 1))
     lagged = first_order(time, v2, constant)
     preamp = 2.5 * np.clip(lagged, -0.1, 0.1)
     phase = (time - first_rise - 0.3e-9) % period
@@ -187,13 +187,7 @@ def test_lag_fit_refuses_a_pole_at_the_end_of_the_search():
 
 def synthetic_run(scale=1.0):
     """A transient Run holding the synthetic loop, V2 scaled so that the outer codes can go missing."""
-    time, v2, clock, preamp, counts, first_rise, _ = synthetic_loop()
-    if scale != 1.0:
-        v2 = scale * v2
-        lagged = first_order(time, v2, 1.2e-9)
-        preamp = 2.5 * np.clip(lagged, -0.1, 0.1)
-        edges = first_rise + 0.3e-9 + 20e-9 * np.arange(counts.size)
-        counts = (np.interp(edges, time, lagged)[:, None] > np.array(quantizer.DESIGN_THRESHOLDS)[None, :]).sum(axis=1)
+    time, v2, clock, preamp, counts, first_rise, _ = synthetic_loop(scale=scale)
     run = object.__new__(transient.Run)
     run.time = time
     run.first_rise = first_rise
@@ -205,14 +199,14 @@ def synthetic_run(scale=1.0):
 
 def test_run_thresholds_give_the_worst_error_when_every_threshold_is_crossed():
     print("running-loop thresholds: every threshold crossed")
-    run = synthetic_run()
-    worst = run.thresholds(100, 299, 1.2)
+    worst, constant = synthetic_run().thresholds(100, 299, 1.2)
     assert worst is not None and worst < 0.007
-    assert abs(run.preamp_constant - 1.2e-9) < 0.1e-9
+    assert abs(constant - 1.2e-9) < 0.1e-9
 
 
 def test_run_thresholds_give_no_figure_when_an_outer_code_is_missing():
     print("running-loop thresholds: V2 too small to reach the outer codes")
     run = synthetic_run(scale=0.5)
     assert run.counts[100:].min() > 0 and run.counts[100:].max() < 7
-    assert run.thresholds(100, 299, 1.2) is None
+    worst, _ = run.thresholds(100, 299, 1.2)
+    assert worst is None
