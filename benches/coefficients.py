@@ -103,8 +103,8 @@ def deck(env, trim1, trim2):
         "xcwv1n v1n 0 cparasitic c=30f",
         "xcwvcm vcm 0 cparasitic c=50f",
         "* quantizer power, clock and front end",
-        "xpower pd pdn rst rstn vddg vdd 0 quantizer_power",
-        "xclock clk ckp ckn ckc pd vddg 0 quantizer_clock",
+        "xpower pd pdn rst rstn ib3 vddg vdd 0 quantizer_power",
+        "xclock clk ckp ckn ckc rst vddg 0 quantizer_clock",
         "xfront v2p v2n vrefp vrefn vcm ckc ib3 pd " + " ".join(f"q{bit}" for bit in range(7)) + " vdd 0 quantizer_front",
         "* flip-flops and DAC drivers, code 3 with unit 3 pulsed",
         f"vdpulse d_in{PULSED_UNIT} 0 {pulse}",
@@ -114,7 +114,7 @@ def deck(env, trim1, trim2):
             level = vdd if unit < PULSED_UNIT else 0
             lines.append(f"vd_in{unit} d_in{unit} 0 {level:g}")
         lines.append(f"xdff{unit} d_in{unit} ff{unit} ffn{unit} ckp ckn rst rstn vddg 0 quantizer_dff")
-        lines.append(f"xdriver{unit} ff{unit} ffn{unit} gpp{unit} gnp{unit} gpn{unit} gnn{unit} d{unit} pd pdn vddg vdd 0 "
+        lines.append(f"xdriver{unit} ff{unit} ffn{unit} gpp{unit} gnp{unit} gpn{unit} gnn{unit} d{unit} rst rstn vddg vdd 0 "
                      "quantizer_driver")
         lines.append(f"cd{unit} d{unit} 0 10f")
     lines += [

@@ -152,7 +152,9 @@ def deck(env):
         ".save " + " ".join(f"v({node})" for node in saved) + " " + " ".join(f"i({source})" for source in SUPPLIES),
         # Device loads dominate the run time, so reltol is relaxed to ngspice's default
         ".options reltol=1e-3",
-        f".tran 2n {stop:.4e}",
+        # Without a maximum step ngspice stepped up to 46 ns between edges, and one slow
+        # mismatch sample stopped at a clock edge with a timestep too small
+        f".tran 2n {stop:.4e} 0 1n",
         ".control",
         "set noaskquit",
         "run",

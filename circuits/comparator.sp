@@ -6,8 +6,8 @@ xm1 pdn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm2 pdn pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * preamplifier loads
-xr1 vdd pop vss rppd w=0.5u l=96u ; 50 kohm, gain 2 to 3 at 5 uA a pair
-xr2 vdd pon vss rppd w=0.5u l=96u
+xr1 vdd pop vss rppd w=0.5u l=115u ; 60 kohm at 7.5 uA, more gain over the latch offset
+xr2 vdd pon vss rppd w=0.5u l=115u
 
 * upper pair, V2+ against refp
 * Each pair compares one side of V2 with its own tap, so both sit near balance at the
@@ -16,13 +16,13 @@ xr2 vdd pon vss rppd w=0.5u l=96u
 xm40 pon inp sa vss sg13_lv_nmos w=8u l=1u ng=1 ; 8 um2 each for matching
 xm41 pop refp sa vss sg13_lv_nmos w=8u l=1u ng=1
 xm42 sa pdn ta vss sg13_lv_nmos w=1u l=0.13u ng=1 ; minimum length, cuts the tail leakage in PD
-xm43 ta ibn vss vss sg13_lv_nmos w=2u l=1u ng=1 ; 5 uA, one finger of the bias diode
+xm43 ta ibn vss vss sg13_lv_nmos w=3u l=1u ng=1 ; 7.5 uA, 1.5 fingers of the bias diode
 
 * lower pair, refn against V2-
 xm44 pon refn sb vss sg13_lv_nmos w=8u l=1u ng=1
 xm45 pop inn sb vss sg13_lv_nmos w=8u l=1u ng=1
 xm46 sb pdn tb vss sg13_lv_nmos w=1u l=0.13u ng=1
-xm47 tb ibn vss vss sg13_lv_nmos w=2u l=1u ng=1
+xm47 tb ibn vss vss sg13_lv_nmos w=3u l=1u ng=1
 
 * tie breaker
 * About 30 nA always drawn from pon, so the latch never starts from an exact tie

@@ -1,6 +1,6 @@
 * quantizer ladder, comparators and DAC drivers
 
-.subckt quantizer_power pd pdn rst rstn vddg vdd vss
+.subckt quantizer_power pd pdn rst rstn ibq vddg vdd vss
 
 * power-down inverter
 xm1 pdn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -14,18 +14,22 @@ xm3 vddg pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ; wide for the gate-line ch
 xc1 vddg vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 xm9 vddg pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
-* delayed reset release
-* The flip-flop reset is released through a slow edge, so the gated supply is up before
-* the flip-flops leave reset and they start from code 0000000.
-xm4 rst pdn stack1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; weak, with xc2 sets the release delay
-xm5 stack1 pdn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xm6 rst pdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xc2 rst vss cap_cmim w=8u l=8u  ; 96 fF
-xm7 rstn rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xm8 rstn rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* delayed start
+* After PD falls the comparator clock, the flip-flops and the DAC drivers stay held as in
+* PD until a mirror of the preamplifier bias has discharged xc2, about 200 ns. The first
+* decisions then come from biased preamplifiers, after the op-amps' start-up dip, and no
+* DAC current kicks the integrators while the op-amps start.
+xm4 rdel pdn stack1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm5 stack1 ibq vss vss sg13_lv_nmos w=0.5u l=6u ng=1  ; about 0.2 uA, with xc2 sets the hold
+xm6 rdel pdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; precharges xc2 in PD
+xc2 rdel vss cap_cmim w=8u l=8u  ; 96 fF
+xm7 rstn rdel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm8 rstn rdel vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xm10 rst rstn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; sharpens the slow ramp on rdel
+xm11 rst rstn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 .ends quantizer_power
 
-.subckt quantizer_clock clk ckp ckn ckc pd vddg vss
+.subckt quantizer_clock clk ckp ckn ckc rst vddg vss
 
 * input inverter
 xm1 clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -37,10 +41,11 @@ xm4 ckp clkb vddg vddg sg13_lv_pmos w=3u l=0.13u ng=1
 xm5 ckn ckp vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm6 ckn ckp vddg vddg sg13_lv_pmos w=3u l=0.13u ng=1
 
-* comparator clock, held low in PD
+* comparator clock, held low in PD and until the delayed start
 xm7 ckc clkb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  ; 7 comparator clock gates, about 40 fF
-xm8 ckc clkb vddg vddg sg13_lv_pmos w=3u l=0.13u ng=1
-xm9 ckc pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm8 ckc clkb hold1 vddg sg13_lv_pmos w=6u l=0.13u ng=2  ; twice xm4, it is stacked
+xm10 hold1 rst vddg vddg sg13_lv_pmos w=6u l=0.13u ng=2
+xm9 ckc rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends quantizer_clock
 
 .subckt quantizer_dff d q qn ckp ckn rst rstn vddg vss
@@ -132,7 +137,7 @@ xm19 gnlow gn vddg vddg sg13_lv_pmos w=0.3u l=0.13u ng=1
 xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd vss ladder
 
 * preamplifier bias reference
-xmbias ibq ibq vss vss sg13_lv_nmos w=4u l=1u ng=2 ; two fingers, each the size of a preamplifier tail
+xmbias ibq ibq vss vss sg13_lv_nmos w=4u l=1u ng=2 ; 10 uA, 2.5 uA/um as the preamplifier tails
 
 * comparators, threshold (k-3) x 75 mV
 xcomparator0 inp inn tap5 tap11 ckc ibq q0 pd vdd vss comparator
@@ -149,8 +154,8 @@ xcomparator6 inp inn tap11 tap5 ckc ibq q6 pd vdd vss comparator
 + gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 vdd vss
 
 * power and clock
-xpower pd pdn rst rstn vddg vdd vss quantizer_power
-xclock clk ckp ckn ckc pd vddg vss quantizer_clock
+xpower pd pdn rst rstn ibq vddg vdd vss quantizer_power
+xclock clk ckp ckn ckc rst vddg vss quantizer_clock
 
 * ladder and comparators
 xfront inp inn vrefp vrefn vcm ckc ibq pd q0 q1 q2 q3 q4 q5 q6 vdd vss quantizer_front
@@ -165,13 +170,13 @@ xdff5 q5 ff5 ffn5 ckp ckn rst rstn vddg vss quantizer_dff
 xdff6 q6 ff6 ffn6 ckp ckn rst rstn vddg vss quantizer_dff
 
 * DAC drivers
-xdriver0 ff0 ffn0 gpp0 gnp0 gpn0 gnn0 d0 pd pdn vddg vdd vss quantizer_driver
-xdriver1 ff1 ffn1 gpp1 gnp1 gpn1 gnn1 d1 pd pdn vddg vdd vss quantizer_driver
-xdriver2 ff2 ffn2 gpp2 gnp2 gpn2 gnn2 d2 pd pdn vddg vdd vss quantizer_driver
-xdriver3 ff3 ffn3 gpp3 gnp3 gpn3 gnn3 d3 pd pdn vddg vdd vss quantizer_driver
-xdriver4 ff4 ffn4 gpp4 gnp4 gpn4 gnn4 d4 pd pdn vddg vdd vss quantizer_driver
-xdriver5 ff5 ffn5 gpp5 gnp5 gpn5 gnn5 d5 pd pdn vddg vdd vss quantizer_driver
-xdriver6 ff6 ffn6 gpp6 gnp6 gpn6 gnn6 d6 pd pdn vddg vdd vss quantizer_driver
+xdriver0 ff0 ffn0 gpp0 gnp0 gpn0 gnn0 d0 rst rstn vddg vdd vss quantizer_driver
+xdriver1 ff1 ffn1 gpp1 gnp1 gpn1 gnn1 d1 rst rstn vddg vdd vss quantizer_driver
+xdriver2 ff2 ffn2 gpp2 gnp2 gpn2 gnn2 d2 rst rstn vddg vdd vss quantizer_driver
+xdriver3 ff3 ffn3 gpp3 gnp3 gpn3 gnn3 d3 rst rstn vddg vdd vss quantizer_driver
+xdriver4 ff4 ffn4 gpp4 gnp4 gpn4 gnn4 d4 rst rstn vddg vdd vss quantizer_driver
+xdriver5 ff5 ffn5 gpp5 gnp5 gpn5 gnn5 d5 rst rstn vddg vdd vss quantizer_driver
+xdriver6 ff6 ffn6 gpp6 gnp6 gpn6 gnn6 d6 rst rstn vddg vdd vss quantizer_driver
 
 * estimated wiring of the gate lines, each running to one DAC1 and one DAC2 unit
 xcwgpp0 gpp0 vss cparasitic c=60f

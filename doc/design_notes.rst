@@ -192,8 +192,8 @@ notes give the details. The loop_threshold bench prints the worst threshold
 error of the running loop (row tone_threshold), with V2 taken through the
 zero comparator's preamplifier pole that it fits in the same run.
 
-Open: the slow tone run stops at a rising clock edge
-----------------------------------------------------
+The slow tone run stopped at a rising clock edge
+------------------------------------------------
 
 With the start-up repaired, the slow tone run on the extracted first
 integrator reached its end with TRIM2 at 6 (-5.99 dBFS, ``signoff sim``).
@@ -266,8 +266,39 @@ power block)                                   hold
 The hold moved the stop to the first decision that followed it, with V2's
 common mode still near 0.15 V, so it was not kept. The changes that pass
 are tolerance changes that alter the whole trajectory, so a pass on the cut
-deck says nothing about the rest of the run. The slow tone_corners and
-tone_threshold rows stay open with this stop.
+deck says nothing about the rest of the run.
+
+Cause: the first rising clock edge comes 10.8 ns after PD falls, before the
+preamplifiers' bias is up, so pop and pon sit together near VDD and all
+seven latches regenerate from a near tie at once. The flip-flops also left
+reset within a few nanoseconds, so the DAC switches fed code 0000000, and
+then the near-tie decisions, into both integrators at full scale while the
+op-amps were still starting. The hold above kept the clock back but not the
+DAC current.
+
+Fix: the quantizer's power block holds the comparator clock low, the
+flip-flops in reset and every DAC switch open, as in PD, until a 0.2 uA
+mirror of the preamplifier bias has discharged a 96 fF capacitor that PD
+precharges, and two inverters sharpen the capacitor's slow ramp. The
+release follows the preamplifier bias and comes after the op-amps'
+common-mode dip described above has ended, about 225, 195 and 175 ns after
+PD falls at slow, typical and fast (the tone deck cut at 700 ns, schematic).
+Every cut deck run with it reached its end: the tone deck to 700 ns at the
+three corners (schematic) and the loop_threshold deck to 400 ns at slow and
+typical (extracted first integrator). The dac_step bench waits out the
+hold, so its steps come 500 ns later than before.
+
+A first version released about 90 ns after the preamplifier bias came up.
+With the present comparator it stopped the loop_threshold run at the first
+edge after the release, at 171.3 ns at slow and 135.8 ns at typical, while
+V2 still sat near ground. There each preamplifier has one device of each
+pair cut off, pop and pon carry the same current, and the seven latches
+again start from a near tie. An unequal pair of tails (7.5 and 6.9 uA) as a
+tie breaker for that state still stopped at typical.
+
+During the hold the integrators see no feedback and integrate the input,
+so the loop starts from an overload and is back within range about 200 ns
+after the release (the same cut decks). The wake row leaves room for it.
 
 The running-loop threshold fit read the preamplifier's gain as 1.1
 ------------------------------------------------------------------

@@ -272,8 +272,8 @@ the tone deck through its first edge.
 Fix: the NMOS stay at 3u/0.4u. With the 2u/0.2u PMOS alone, the tone deck
 ran through its first edge and both offset samples ran to the end.
 
-Open: the fast quantizer run does not finish, and one fast mismatch sample misses
----------------------------------------------------------------------------------
+The fast quantizer run did not finish, and one fast mismatch sample missed
+--------------------------------------------------------------------------
 
 After the latch and OTA2 changes the quantizer bench's rows ran at the fast
 corner for the first time with mismatch samples (``signoff sim
@@ -289,4 +289,75 @@ fast finished in about 9 minutes each. Their worst errors were 10.26 to
 The sign-off run of commit 9a09fb5 repeated both: the nominal fast run was
 stopped by its time-out, and the samples read 10.26, 15.15 and 10.94 mV.
 
-Cause: not analysed yet for either. Both rows stay open at fast.
+Cause of the time-out: not found. With the former comparator the operating
+point at fast fell through to source stepping and the transient crawled
+after it. With KLU in place of the default solver the same deck ended in
+about 6 minutes, but KLU failed the operating point at slow with every
+stepping method, with and without nodesets, so the bench keeps the default
+solver. With the comparator below, the fast deck's operating point
+converges in gmin stepping and the whole nominal run took 5.6 CPU minutes
+on the default solver (ngspice on the deck of ``signoff sim``, schematic).
+
+Cause of the miss: the latch's offset, not the preamplifier's. The kit
+gives NMOS threshold mismatch as 3.9 mV um over the root of the gate area,
+so the four 8 um2 preamplifier devices give about 2.8 mV rms. The
+comparator_offset bench read 5.06 mV rms at typical and 7.86 mV at fast,
+which leaves 4.2 and 7.3 mV for the latch divided by the preamplifier gain.
+That gain falls at fast (85 C, low rppd), so the latch's share grows.
+
+Fix: each preamplifier pair runs at 7.5 uA instead of 5 uA (tails 3u/1u)
+into 60 kohm loads instead of 50 kohm, which raises the preamplifier's gain
+at typical from 2.51 to 3.61 with its time constant moved from 1.09 to
+1.15 ns (the AC run of ``coefficients``, schematic). The drop across the loads grows from 0.25 to
+0.45 V, which the latch input pair still takes at slow. Variants were
+compared on ``comparator_offset`` at fast with its two samples (schematic,
+``signoff sim``), and the preamplifier delay on ``quantizer_tran`` at
+typical without samples:
+
+=======================================  =====================  ============
+variant                                  offset rms, fast       preamp delay
+=======================================  =====================  ============
+5 uA a pair, 50 kohm (before)            7.82, 7.86 mV          1.25 ns
+latch input pair 4u/0.5u                 7.14, 7.33 mV
+cross-coupled latch pair twice as wide   5.96, 6.88 mV
+preamplifier pairs 16u/0.5u, same area   6.51, 8.52 mV
+the same with the latch pair at 4u/0.5u  stopped at 145 ns
+75 kohm loads                            4.71, 5.61 mV          1.86 ns
+7.5 uA a pair, 50 kohm                   4.36, 5.39 mV          1.17 ns
+7.5 uA a pair, 60 kohm (kept)            3.36, 4.87 mV          1.31 ns
+10 uA a pair, 37.5 kohm                  one stopped at 145 ns
+10 uA a pair, 45 kohm                    3.89, 5.15 mV
+=======================================  =====================  ============
+
+The stops are timestep-too-small stops at node vdd in the offset bench. The
+kept variant draws 37 uA more (237 uA for the quantizer at typical), its
+decision time at slow is 1.03 ns (``comparator_tran``, schematic), and its
+preamplifier delay is 0.06 ns longer than before. With it, the delayed
+start of the design notes and the step limit below, the quantizer bench
+read 2.00, 3.82 and 5.54 mV without mismatch at typical, slow and fast, and
+6.22 to 10.65, 4.92 to 9.01 and 7.51 to 12.52 mV over its three samples
+(``signoff sim``, schematic). Fast sample 3 took about 16 CPU minutes,
+the other runs about 7 to 9. The delayed start added devices to the
+quantizer ahead of the comparators, so these samples are new draws and not
+those that read 15.15 mV.
+
+A slow mismatch sample stopped at a clock edge
+----------------------------------------------
+
+With the comparator above, mismatch sample 1 of the quantizer bench at slow
+stopped at 785.38 ns, 0.38 ns after a rising clock edge, with a timestep too
+small at node vdd (``signoff sim``, schematic). No comparator was near a
+tie there: every preamplifier output pair differed by at least 0.1 V, and
+all seven latches were leaving reset together with their outputs kicked
+about 50 mV above VDD by the clock. A 2 pF or 6 pF decoupling capacitor on
+the quantizer's VDD did not move the stop, and a rerun of the same deck
+ending at 786 ns passed it.
+
+Cause: the bench left the maximum step to ngspice, which took steps of up
+to 46 ns between clock edges, so where an edge lands in a step depends on
+the whole run. The tone and loop_threshold benches limit the step to
+0.5 ns.
+
+Fix: the quantizer bench limits the step to 1 ns. The same sample then ran
+to its end in 7.7 CPU minutes (8.4 minutes for the nominal slow run without
+the limit in the sign-off run of commit 9a09fb5).
