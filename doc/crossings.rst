@@ -76,6 +76,13 @@ of the locked limits that uses it, or with the budget of the design review
 where no row does. A row that the specification states at one corner only
 is still shown for information.
 
+These are figures of the circuits of commit ``628e37c``. Since then the
+op-amps' bias start, OTA2 and integrator 2, the comparator's latch and
+preamplifier, and the quantizer's delayed start after PD have changed. Of
+the crossings only ``ota1_ol`` at ``ff_hot_low`` was run again (commit
+``36a8e63``, below); the other runs have not been repeated on the present
+circuits.
+
 .. list-table::
    :header-rows: 1
    :widths: 10 12 38 28 12

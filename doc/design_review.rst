@@ -92,9 +92,9 @@ from a run of one bench at one corner during design.
      - At -6 dBFS the integrator outputs exceed the first plan's swings.
      - medium
      - Rescaled to w1 = 0.4 and w2 = 2.5; V2's range stated between samples.
-     - ``tone`` prints the peak V1 and V2 over clocks 100 to 399: V1 0.297
-       and 0.294 V, V2 0.384 and 0.433 V differential at typical and fast
-       (the slow run stopped, R12 and ``signoff/pending``). With the
+     - ``tone`` prints the peak V1 and V2 over clocks 100 to 399: V1 0.295,
+       0.306 and 0.293 V, V2 0.379, 0.404 and 0.376 V differential at
+       typical, slow and fast (sign-off run of commit 8a16209). With the
        preamplifiers the quantizer's gain is back near 1 and V2 is within
        the plan's 0.44 V.
    * - R8
@@ -103,11 +103,11 @@ from a run of one bench at one corner during design.
      - low
      - DAC2 stated in absolute terms (28 segments of R2/3, 9.33 R2, with Rz
        re-solved around it, R13).
-     - ``signoff sim`` of ``coefficients`` (pulse through the real
-       flip-flop and driver, read at the latch, codes from the search):
-       l[1] to l[5] = 1.993, 3.012, 4.019, 5.002 and 5.984 at typical,
-       worst +0.47% against 2%, with 28 DAC2 segments and Rz at
-       17.55 kohm (R13).
+     - ``coefficients`` (pulse through the real flip-flop and driver,
+       read at the latch, codes from the search): l[1] to l[5] = 1.984,
+       3.005, 4.016, 4.999 and 5.981 at typical, worst -0.79% against 2%,
+       with 28 DAC2 segments and Rz at 17.55 kohm (sign-off run of commit
+       8a16209, R13).
    * - R9
      - The static budget held no random offset. OTA1's offset reaches the
        input through a noise gain of 2.33, so 1 mV adds 0.29% FS, and the
@@ -122,7 +122,7 @@ from a run of one bench at one corner during design.
      - ``ota1_offset``: sigma 0.283 mV over 100 samples at typical
        against 0.37 mV. ``static_error`` with 10 fixed-seed samples: worst
        0.164, 0.184 and 0.141% FS at typical, slow and fast against
-       0.446% FS (sign-off run of commit 9a09fb5, 10 samples a corner).
+       0.446% FS (sign-off run of commit 8a16209, 10 samples a corner).
    * - R10
      - The 2 uA power-down row counted the analog blocks only, while the
        always-powered logic that drives DOUT and READY leaks from VDD.
@@ -157,27 +157,27 @@ from a run of one bench at one corner during design.
        one side of V2 with its own tap; the quantizer bench drives V2
        through OTA2's real output; the tone bench prints the running loop's
        worst threshold error.
-     - Sign-off run of commit 9a09fb5: ``quantizer_tran`` worst threshold
-       error 2.00 and 3.81 mV at typical and slow, and 10.23, 9.00 and
-       15.15 mV over 3 mismatch samples at typical, slow and fast, against
-       15 mV; the nominal fast run did not finish within 25 minutes. The
-       running-loop figure comes from ``loop_threshold``, a -2 dBFS 1.2 MHz
-       tone, because at -6 dBFS the outer codes come about once in 700
-       clocks: 2.22 mV at typical and 9.53 mV at fast; the slow run stopped
-       at its first clock edge. The fast and slow misses are listed in
-       ``signoff/pending``.
+     - Sign-off run of commit 8a16209: ``quantizer_tran`` worst threshold
+       error 2.00, 3.82 and 5.54 mV at typical, slow and fast, and 10.65,
+       9.01 and 12.52 mV over 3 mismatch samples a corner, against 15 mV.
+       The running-loop figure comes from ``loop_threshold``, a -2 dBFS
+       1.2 MHz tone, because at -6 dBFS the outer codes come about once in
+       700 clocks: 13.36, 7.20 and 9.96 mV at typical, slow and fast, where
+       the typical figure is the middle of a 23.7 mV bracket. The
+       preamplifier now runs at 15 uA for more gain over the latch offset,
+       and the quantizer holds its first decisions until the preamplifiers
+       are biased (quantizer and modulator design notes).
    * - R13
      - OTA2's bandwidth and lag left l[1] to l[5] 24% low.
      - high
      - Rz and DAC2 re-solved around OTA2 and the preamplifier; then the
        capacitor bank moved to the output side of Rz and OTA2 made faster,
        so that the Rz step settles before the latch samples.
-     - ``signoff sim signoff/lullwake.toml coefficients`` at typical
+     - Sign-off run of commit 8a16209, ``coefficients`` at typical
        (extracted integrator 1, Rz 17.55 kohm, TRIM1 6, TRIM2 7): l[1] to
-       l[5] = 1.993, 3.012, 4.019, 5.002 and 5.984, worst +0.47% against
-       2%; -2.36% at fast; the slow run's operating point failed.
-       ``signoff sim`` of ``loops``: OTA2 71.5, 74.4 and 68.6 degrees at
-       typical, slow and fast (design notes of the loop filter).
+       l[5] = 1.984, 3.005, 4.016, 4.999 and 5.981, worst -0.79% against
+       2%; +4.95% at slow and -2.41% at fast, printed. ``loops``: OTA2
+       70.7, 73.6 and 67.8 degrees at typical, slow and fast.
    * - R14
      - A 100 Mohm shunt on every node of the transient decks weakened DAC1
        by 2.2% and made up the whole static error of the first wake run.
@@ -201,11 +201,12 @@ from a run of one bench at one corner during design.
      - medium
      - Trim and loop-gain runs on the two integrators alone, every code in
        one session, on KLU.
-     - Whole ``.ci/run`` on 8 cores: 53.5 minutes, against 65 for the first
-       circuit on the schematic. The loops runs took about a minute each;
-       the tone runs on the extracted integrator set the time (47 minutes
-       at typical and fast). ``doc/run_time.rst`` gives the order and the
-       times.
+     - Whole ``.ci/run`` on 8 cores: 59.4 minutes in the run of commit
+       8a16209, with every transient at every corner reaching its end,
+       against 65 for the first circuit on the schematic. The loops runs
+       took about a minute each; the tone runs on the extracted integrator
+       (43 to 44 minutes each) and the twelve quantizer runs set the time.
+       ``doc/run_time.rst`` gives the order and the times.
    * - R17
      - The coefficients bench dropped the sign of a negative l[n] and held
        TRIM2 where the search picks another code.
@@ -221,9 +222,9 @@ from a run of one bench at one corner during design.
      - high
      - Each pair compares one side of V2 with its own tap; the low-tap
        pair's tail stays saturated at the slow corner.
-     - As R12; ``comparator_offset``: rms offset 5.06 mV over two samples
-       of 21 comparators at typical, against 10 mV (sign-off run of commit
-       9a09fb5).
+     - As R12; ``comparator_offset``: rms offset 3.75 and 2.48 mV over two
+       samples of 21 comparators at typical, against 10 mV (sign-off run of
+       commit 8a16209; 5.06 mV with the 5 uA preamplifier pairs).
    * - R19
      - The random budget did not close with a 0.4 mV OTA1, its loads and R1
        of 4 segments.
@@ -239,9 +240,10 @@ from a run of one bench at one corner during design.
      - The coefficients bench reads the response at the latch, through the
        preamplifier's pole from an AC run of the same circuit.
      - ``coefficients`` reads the preamplifier's gain and pole from its AC
-       run (2.51 and 1.09 ns at typical in ``signoff sim``) and prints l[n]
-       at the latch. The tone bench fits the same pole in the running loop
-       (1.00 ns at typical, 0.95 ns at fast).
+       run (3.61 and 1.15 ns at typical in the sign-off run of commit
+       8a16209) and prints l[n] at the latch. The tone bench fits the same
+       pole in the running loop (1.10, 1.20 and 1.05 ns at typical, slow and
+       fast).
    * - R21
      - The preamplifier tails were missing from the power-down list.
      - medium
@@ -255,9 +257,9 @@ from a run of one bench at one corner during design.
      - Clears for floating nodes; the static-error row on a dc run; the
        logic through d_cosim once it exists.
      - No shunt in the transients; the static-error row is a dc run of
-       about 11 s a sample. Without the shunts the slow tone run still
-       stops at a rising clock edge (design notes), and the whole run took
-       53.5 minutes (R16).
+       about 11 s a sample. Every transient of the sign-off run of commit
+       8a16209 reached its end, the slow tone run included, and the whole
+       run took 59.4 minutes (R16).
 
 Cases of a second review of the plan
 ------------------------------------

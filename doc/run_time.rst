@@ -16,7 +16,7 @@ yet. It keeps as many simulations running as it has cores (eight here). The
 order of the ``[[bench]]`` entries and their ``minutes`` keys play no part,
 and a row written in the project's own configuration comes after every row
 of the included limits. A bench that no row uses is not run at all; in the
-sign-off run of 2026-12-21 those were ``ota2_ol``, ``bias_op`` and
+sign-off run of commit 8a16209 those were ``ota2_ol``, ``bias_op`` and
 ``leakage``.
 
 This was found with a throwaway configuration outside the project: command
@@ -51,31 +51,44 @@ The project cannot move tone ahead of wake, loops and ugf without changing
 the locked row order. What it can do is keep the runs ahead of tone short,
 and put its own longest row first. The project's first row is
 tone_threshold, so the three loop_threshold runs start beside the tone
-runs. In the sign-off run of 2026-12-21 (``.ci/run`` on a clean clone,
-commit 9a09fb5, eight cores) the three loops runs took about a minute each
-and the 18 ugf points about 40 s each, so the tone runs started 2.3 minutes
-(typical) and 2.8 minutes (slow, fast) into the lullwake run, and the
-loop_threshold runs 2.8 to 4.1 minutes in. The quantizer runs followed from
-5.7 minutes on, and the short block benches once the wake runs had ended.
+runs. In the sign-off run of commit 8a16209 (``.ci/run`` on a clean clone,
+eight cores) the three loops runs took about a minute each and the 18 ugf
+points about 25 s each, so the tone runs started 1.8 minutes (typical) and
+2.2 minutes (slow, fast) into the lullwake run. The loop_threshold runs at
+typical and slow started 2.2 and 3.8 minutes in, and the one at fast only
+at 21.4 minutes, when the typical one had ended, because the three wake
+runs, the three tone runs and the first two loop_threshold runs held all
+eight cores. The quantizer runs followed from 23.5 minutes on, and the
+short block benches from 40 minutes on.
 
 Whole run
 ---------
 
-That ``.ci/run`` took 53.2 minutes of wall time: under a minute for the
-tests and the layout, about 1.5 minutes for ``signoff/integrator1.toml``
+That ``.ci/run`` took 59.4 minutes of wall time: under a minute for the
+tests and the layout, about 1.3 minutes for ``signoff/integrator1.toml``
 (DRC, LVS, extraction, the alone bench and the layout fault), and
-49.0 minutes for the spec group of ``signoff/lullwake.toml`` plus 2.6
-minutes for its planted fault. The 400-clock tone transients at typical and
-fast, 46 minutes each on the extracted first integrator, set the time. The
-slow tone and loop_threshold runs stopped after under a minute (the first
-clock edge), and the nominal quantizer run at fast was stopped by its
-25-minute time-out. Had the slow tone run reached its end, it would have
-taken about 41 minutes, as in a ``signoff sim`` run before the OTA2 change,
-and the whole run would still have ended near 53 minutes.
+54.1 minutes for the spec group of ``signoff/lullwake.toml`` plus 4.0
+minutes for its planted fault. Every run reached its end, the slow tone
+and loop_threshold runs included. The eight cores were busy for most of the
+run, so the sum of the runs' times sets the whole: about 130 minutes for
+the three tone runs, 72 for the three wake runs, 58 for the three
+loop_threshold runs, 98 for the twelve quantizer runs and 19 for the three
+dac_step runs. The last to end was the fast quantizer run of mismatch
+sample 3 (14.7 minutes, started at 39.3 minutes), followed by the
+coefficients runs.
 
-The 400-clock tone transient is the longest run, and at 46 minutes it is
-well over the 20 minutes wanted for it. Its time goes into loading the
-devices (about 85% of the transient time in the ngspice logs) at about 3.8
+Three changes of this commit added to the time: the slow tone and
+loop_threshold runs now reach their end (about 62 minutes more than in the
+run of commit 9a09fb5), dac_step waits out the quantizer's delayed start
+(620 ns instead of 120 ns, 5 to 8 minutes a corner instead of under one),
+and the quantizer bench limits its step to 1 ns. The whole run is therefore
+close to the hour; dac_step could start from an operating point with PD
+low, as the quantizer bench does, and the tone transient is the next to
+shorten.
+
+The 400-clock tone transient is the longest run, and at 43 to 44 minutes it
+is well over the 20 minutes wanted for it. Its time goes into loading the
+devices (about 85% of the transient time in the ngspice logs) at about 4.0
 Newton iterations a timepoint.
 
 CPU time of each bench
@@ -134,10 +147,10 @@ whole-modulator benches are given for comparison.
      - 14 s
      - transient with the clock stopped; its row is at fast only
 
-The sign-off run of 2026-12-21 (commit 9a09fb5) ran eight simulations at
-once on eight cores, with the first integrator extracted. Each figure is the
-wall time of one run from its start to its last log, which with one ngspice
-thread per run is close to its CPU time.
+The sign-off run of commit 8a16209 ran eight simulations at once on eight
+cores, with the first integrator extracted. Each figure is the wall time of
+one run from its start to its last log, which with one ngspice thread per
+run is close to its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -148,44 +161,49 @@ thread per run is close to its CPU time.
      - fast
      - notes
    * - tone
-     - 46.1 min
-     - stopped after 0.6 min
-     - 46.1 min
+     - 44.4 min
+     - 42.8 min
+     - 43.0 min
      - search on KLU and the 400-clock transient
    * - loop_threshold
-     - 22.3 min
-     - stopped after 0.7 min
-     - 21.7 min
+     - 19.1 min
+     - 19.7 min
+     - 19.1 min
      - search and the 180-clock transient
    * - wake
-     - 27.5 min
-     - 28.5 min
-     - 27.3 min
+     - 23.7 min
+     - 24.1 min
+     - 24.4 min
      - search and the 5 us transient
    * - loops
-     - 1.1 min
-     - 1.1 min
      - 1.0 min
+     - 1.0 min
+     - 0.8 min
      - all 16 codes of both op-amps and both CMFB loops
    * - ugf
-     - 0.5 to 0.7 min
-     - 0.7 min
-     - 0.6 to 0.7 min
+     - 0.4 to 0.5 min
+     - 0.4 to 0.5 min
+     - 0.4 to 0.5 min
      - each of six points a corner, search included
    * - pd
      -
      -
-     - 3.0 min
+     - 1.8 min
      - the operating point of the extracted netlist, PD high
    * - quantizer_tran
-     - 8.5 min
-     - 8.4 min
-     - stopped at 25 min
-     - 6.4 to 10.3 min for each of 3 mismatch samples a corner
+     - 7.0 min
+     - 8.0 min
+     - 6.4 min
+     - 7.0 to 8.0 min for each of 3 mismatch samples a corner, 14.7 min for fast sample 3
+   * - dac_step
+     - 5.8 min
+     - 5.4 min
+     - 7.5 min
+     - 620 ns, the quantizer's delayed start included
    * - coefficients
-     - 4.8 min
      - 5.2 min
-     - 4.7 min
+     - 5.4 min
+     - 4.9 min
      - search, AC and pulse transient on KLU
 
 Trim search and loop gain
@@ -229,6 +247,6 @@ circuits:
 The full tone transients without shunts took 158,489 iterations over 44,328
 timepoints at typical and 156,792 over 44,501 at fast (3.5 a timepoint) on
 the schematic. On the extracted first integrator in the sign-off run of
-2026-12-21 they took 186,258 iterations over 49,043 timepoints at typical
-and 186,226 over 50,029 at fast (3.8 a timepoint). The slow tone run still
-stops at a rising clock edge; the design notes give what is known.
+commit 8a16209 they took 202,427 iterations over 50,756 timepoints at
+typical, 199,176 over 49,151 at slow and 194,963 over 50,286 at fast (about
+4.0 a timepoint).

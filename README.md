@@ -16,32 +16,32 @@ lullwake is a second-order continuous-time delta-sigma modulator IP in IHP SG13G
 
 ## Results
 
-Figures from the whole sign-off run that `.ci/run` made on a clean clone on 2026-12-21 (commit 9a09fb5; `signoff run signoff/lullwake.toml` and `signoff run signoff/integrator1.toml`). The first integrator (OTA1, both capacitor banks, R1 and DAC1) is simulated from its extracted layout, every other block from its schematic; the model is not built yet. The lullwake run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending` with its reason. The integrator1 run ended SIGNOFF PASS. The whole `.ci/run` took 53.2 minutes on 8 cores.
+Figures from the whole sign-off run that `.ci/run` made on a clean clone on 2026-12-21 (commit 8a16209; `signoff run signoff/lullwake.toml` and `signoff run signoff/integrator1.toml`). The first integrator (OTA1, both capacitor banks, R1 and DAC1) is simulated from its extracted layout, every other block from its schematic; the model is not built yet. The lullwake run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending` with its reason. The integrator1 run ended SIGNOFF PASS. The whole `.ci/run` took 59.4 minutes on 8 cores.
 
 | row | limit | typical | slow | fast | state |
 |---|---|---|---|---|---|
-| tone amplitude, -6 dBFS 500 kHz (tone_typical, tone_corners) | -6.5 to -5.5 dBFS | -6.00 dBFS | stopped at 50.83 ns | -6.00 dBFS | met at typical and fast, open at slow |
-| active current from VDD, VREFP, VREFN | at most 1.7 mA, typical | 1.237 mA | | | met |
-| power-down current, clock stopped | at most 2 uA, fast | | | 0.695 uA | met |
+| tone amplitude, -6 dBFS 500 kHz (tone_typical, tone_corners) | -6.5 to -5.5 dBFS | -6.00 dBFS | -5.99 dBFS | -6.00 dBFS | met |
+| active current from VDD, VREFP, VREFN | at most 1.7 mA, typical | 1.274 mA | | | met |
+| power-down current, clock stopped | at most 2 uA, fast | | | 0.699 uA | met |
 | first integrator unity-gain error, trim held (worst of six points) | at most 8% | 3.09% | 4.18% | 2.88% | met |
-| wake, 64-clock mean 3 to 4.5 us after PD | at most 1% FS | 0.446% FS | 0.893% FS | 0.446% FS | met |
+| wake, 64-clock mean 3 to 4.5 us after PD | at most 1% FS | 0.446% FS | 0.446% FS | 0.446% FS | met |
 | first op-amp phase margin, all TRIM1 codes, extracted | at least 55 deg | 68.9 deg | 67.9 deg | 66.6 deg | met |
-| second op-amp phase margin, all TRIM2 codes | at least 45 deg | 71.5 deg | 74.4 deg | 68.6 deg | met |
-| CMFB phase margin, both op-amps | at least 45 deg | 60.0 deg | 56.4 deg | 50.1 deg | met |
+| second op-amp phase margin, all TRIM2 codes | at least 45 deg | 70.7 deg | 73.6 deg | 67.8 deg | met |
+| CMFB phase margin, both op-amps | at least 45 deg | 59.9 deg | 55.7 deg | 50.0 deg | met |
 | SNDR in 750 kHz and 1.3 MHz, model agreement | 60 dB, 52 dB, 0.3 dB | | | | model not built |
 | logic bench, reset, slack, routing | | | | | logic not built |
 
-The slow tone run stops 0.8 ns after its first rising clock edge, 10.8 ns after PD falls, with a timestep too small at node vdd; `doc/design_notes.rst` records what was tried.
+After PD falls the quantizer holds its clock, flip-flops and DAC switches for about 200 ns, until its preamplifiers are biased and the op-amps have started; without that hold the slow tone run stopped at its first clock edge (`doc/design_notes.rst`).
 
 The project's own rows, from the same run:
 
 | row | limit | typical | slow | fast | state |
 |---|---|---|---|---|---|
-| running-loop threshold error, -2 dBFS 1.2 MHz tone | at most 15 mV | 2.22 mV | stopped at 50.83 ns | 9.53 mV | open at slow |
-| quantizer threshold error, V2 from integrator 2 | at most 15 mV | 2.00 mV | 3.81 mV | did not finish in 25 min | open at fast |
-| the same, 3 mismatch samples a corner | at most 15 mV | 10.23 mV | 9.00 mV | 15.15 mV | open at fast |
-| comparator offset, rms of 21 comparators, 2 samples | at most 10 mV | 5.06 mV | | | met |
-| comparator decision time, 1 mV | at most 3 ns, slow | | 0.868 ns | | met |
+| running-loop threshold error, -2 dBFS 1.2 MHz tone | at most 15 mV | 13.36 mV | 7.20 mV | 9.96 mV | met |
+| quantizer threshold error, V2 from integrator 2 | at most 15 mV | 2.00 mV | 3.82 mV | 5.54 mV | met |
+| the same, 3 mismatch samples a corner | at most 15 mV | 10.65 mV | 9.01 mV | 12.52 mV | met |
+| comparator offset, rms of 21 comparators, 2 samples | at most 10 mV | 3.75 mV | | | met |
+| comparator decision time, 1 mV | at most 3 ns, slow | | 1.031 ns | | met |
 | DAC gate gap, break before make | at least 0 ps | 296 ps | 429 ps | 214 ps | met |
 | OTA1 offset sigma, 100 samples | at most 0.37 mV | 0.283 mV | | | met |
 | OTA1 GBW with its load | at least 150 MHz | 447 MHz | 553 MHz | 413 MHz | met |
@@ -51,13 +51,15 @@ The project's own rows, from the same run:
 | OTA1 supply current | at most 430 uA, typical | 422 uA | | | met |
 | static error at half full scale, 10 mismatch samples a corner | at most 0.446% FS | 0.164% FS | 0.184% FS | 0.141% FS | met |
 | static error without mismatch | at most 0.10% FS | 0.039% FS | 0.018% FS | 0.063% FS | met |
-| loop coefficients l[1] to l[5], worst signed error | at most 2% | +0.47% | +5.02% (printed) | -2.36% (printed) | met at typical |
+| loop coefficients l[1] to l[5], worst signed error | at most 2% | -0.79% | +4.95% (printed) | -2.41% (printed) | met at typical |
 | DAC1 and DAC2 unit sigma, 10 samples | at most 0.1% | 0.150%, 0.146% | | | open |
 | bank switch Ron x C, MSB | at most 1 ns | 0.129 ns | 0.637 ns | 0.059 ns | met |
 | integrator1 alone: unity-gain frequency at TRIM1 code 8, extracted | 2.32 to 3.90 MHz | 2.89 MHz | 2.45 MHz | 3.46 MHz | met |
 | integrator1: DRC, LVS, extraction | | | | | pass, 3.72 pF of wiring |
 
-The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units of this resistance; `doc/design_notes.rst` gives three widths. The planted faults are caught: the ladder's string switch tied on (`tests/faults/ladder_switch_tied_on.patch`) fails the power-down row, and a missing via on a bank's virtual-ground line (`tests/faults/bank_vg_via_missing.patch`) fails LVS of the drawn integrator.
+In that run the typical running loop bracketed the -75 mV threshold only within 23.7 mV, so its 13.36 mV is the middle of that gap rather than a resolved offset; the other thresholds were bracketed within 1.2 to 12.8 mV.
+
+The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units of this resistance; `doc/design_notes.rst` gives three widths. Each comparator's preamplifier draws 15 uA against the 10 uA of its budget, for more gain over the latch offset; `doc/design_notes_quantizer.rst` gives the variants that were run. The planted faults are caught: the ladder's string switch tied on (`tests/faults/ladder_switch_tied_on.patch`) fails the power-down row, and a missing via on a bank's virtual-ground line (`tests/faults/bank_vg_via_missing.patch`) fails LVS of the drawn integrator.
 
 ## Pins
 
@@ -68,7 +70,7 @@ The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units 
 | VREFP, VREFN | reference in | 0.9 V and 0.3 V, feed both DACs and the ladder |
 | IBIAS | bias in | 10 uA into the pin, always on |
 | CLK | digital in | 50 MHz |
-| PD | digital in | power-down, active high, asynchronous |
+| PD | digital in | power-down, active high, asynchronous; after it falls the quantizer holds D[6:0] at 0000000 and every DAC switch open for about 200 ns |
 | TRIM1[3:0], TRIM2[3:0] | digital in | static capacitor-bank codes, C = (0.64 + 0.045 code) of design |
 | D[6:0] | digital out | thermometer code, valid after the falling clock edge, cleared in PD |
 
@@ -93,7 +95,7 @@ Run the tests of the measurement code:
 
     make test
 
-`.ci/run` installs what it needs, runs `make test`, draws the layout, then runs `signoff run` on every configuration in `signoff/` (`integrator1.toml` checks the drawn integrator alone, `lullwake.toml` the modulator) and prints the pending list. A whole run took 53.2 minutes on 8 cores, set by the 400-clock tone transients on the extracted first integrator; `doc/run_time.rst` gives the times. `make crossings` runs each block's shortest bench at three crossed corners outside CI; `doc/crossings.rst` holds the results.
+`.ci/run` installs what it needs, runs `make test`, draws the layout, then runs `signoff run` on every configuration in `signoff/` (`integrator1.toml` checks the drawn integrator alone, `lullwake.toml` the modulator) and prints the pending list. A whole run took 59.4 minutes on 8 cores, set by the 400-clock tone transients on the extracted first integrator and the quantizer runs behind them; `doc/run_time.rst` gives the times. `make crossings` runs each block's shortest bench at three crossed corners outside CI; `doc/crossings.rst` holds the results.
 
 ## Benches
 
