@@ -59,7 +59,7 @@ The project's own rows, from the same run:
 
 In that run the typical running loop bracketed the -75 mV threshold only within 23.7 mV, so its 13.36 mV is the middle of that gap rather than a resolved offset; the other thresholds were bracketed within 1.2 to 12.8 mV.
 
-The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units of this resistance; `doc/design_notes.rst` gives three widths. Each comparator's preamplifier draws 15 uA against the 10 uA of its budget, for more gain over the latch offset; `doc/design_notes_quantizer.rst` gives the variants that were run. The planted faults are caught: the ladder's string switch tied on (`tests/faults/ladder_switch_tied_on.patch`) fails the power-down row, and a missing via on a bank's virtual-ground line (`tests/faults/bank_vg_via_missing.patch`) fails LVS of the drawn integrator.
+The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units of this resistance; `doc/design_notes.rst` gives three widths. Each comparator's preamplifier draws 15 uA against the 10 uA of its budget, for more gain over the latch offset; `doc/design_notes_quantizer.rst` gives the variants that were run. OTA2 draws 506 uA at typical against its 400 uA budget (`signoff sim` of `ota2_ol`, schematic), for the loop coefficients; both stand in `signoff/pending`. The planted faults are caught: the ladder's string switch tied on (`tests/faults/ladder_switch_tied_on.patch`) fails the power-down row, and a missing via on a bank's virtual-ground line (`tests/faults/bank_vg_via_missing.patch`) fails LVS of the drawn integrator.
 
 ## Pins
 
