@@ -308,8 +308,10 @@ That gain falls at fast (85 C, low rppd), so the latch's share grows.
 Fix: each preamplifier pair runs at 7.5 uA instead of 5 uA (tails 3u/1u)
 into 60 kohm loads instead of 50 kohm, which raises the preamplifier's gain
 at typical from 2.51 to 3.61 with its time constant moved from 1.09 to
-1.15 ns (the AC run of ``coefficients``, schematic). The drop across the loads grows from 0.25 to
-0.45 V, which the latch input pair still takes at slow. Variants were
+1.15 ns (the AC run of ``coefficients`` in the sign-off runs of commits
+9a09fb5 and 8a16209, extracted first integrator, the rest schematic). The
+drop across the loads grows from 0.25 to 0.45 V, which the latch input pair
+still takes at slow. Variants were
 compared on ``comparator_offset`` at fast with its two samples (schematic,
 ``signoff sim``), and the preamplifier delay on ``quantizer_tran`` at
 typical without samples:
@@ -331,12 +333,14 @@ the same with the latch pair at 4u/0.5u  stopped at 145 ns
 
 The stops are timestep-too-small stops at node vdd in the offset bench. The
 kept variant draws 37 uA more (237 uA for the quantizer at typical), its
-decision time at slow is 1.03 ns (``comparator_tran``, schematic), and its
+decision time at slow is 1.03 ns (``comparator_tran``, schematic, sign-off
+run of commit 8a16209), and its
 preamplifier delay is 0.06 ns longer than before. With it, the delayed
 start of the design notes and the step limit below, the quantizer bench
 read 2.00, 3.82 and 5.54 mV without mismatch at typical, slow and fast, and
 6.22 to 10.65, 4.92 to 9.01 and 7.51 to 12.52 mV over its three samples
-(``signoff sim``, schematic). Fast sample 3 took about 16 CPU minutes,
+(``signoff sim``, schematic, figures that the sign-off run of commit 8a16209
+repeated). Fast sample 3 took about 16 CPU minutes,
 the other runs about 7 to 9. The delayed start added devices to the
 quantizer ahead of the comparators, so these samples are new draws and not
 those that read 15.15 mV.
