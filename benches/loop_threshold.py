@@ -26,7 +26,7 @@ def main():
                              CLOCKS, trim1, trim2, window)
 
     # Judge every decision after the loop has started
-    worst, constant = run.thresholds(JUDGED_FIRST, CLOCKS - 1, env.vdd)
+    worst, widest, constant = run.thresholds(JUDGED_FIRST, CLOCKS - 1, env.vdd)
     print(f"preamp_pole_ns = {constant * 1e9:.3f}")
     print(f"v1_peak_v = {run.peak('v1p', 'v1n', JUDGED_FIRST, CLOCKS - 1):.4f}")
     print(f"v2_peak_v = {run.peak('v2p', 'v2n', JUDGED_FIRST, CLOCKS - 1):.4f}")
@@ -35,6 +35,7 @@ def main():
     if worst is None:
         raise MeasurementError("a threshold was never crossed, so the run gives no threshold error")
     print(f"threshold_error_mv = {worst * 1e3:.2f}")
+    print(f"bracket_max_mv = {widest * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -186,13 +186,14 @@ def measure(time, table, vdd):
     undecided = (bits > 0.1 * vdd) & (bits < 0.9 * vdd)
     if undecided.any():
         raise MeasurementError(f"{int(undecided.sum())} D samples between 10% and 90% of vdd")
-    estimates, errors, bracketed = quantizer.thresholds(levels, bits > half)
+    lows, highs, bounds, bracketed = quantizer.thresholds(levels, bits > half)
+    if not bracketed.all():
+        raise MeasurementError(f"bits {list(np.flatnonzero(~bracketed))} never changed in the ramp")
     for bit in range(7):
-        figures[f"threshold{bit}_mv"] = 1e3 * estimates[bit]
-        figures[f"threshold{bit}_error_mv"] = 1e3 * errors[bit]
-        if not bracketed[bit]:
-            spice.progress(f"bit {bit} never changed in the ramp; its error is a lower bound")
-    figures["threshold_error_mv"] = 1e3 * float(errors.max())
+        figures[f"threshold{bit}_low_mv"] = 1e3 * lows[bit]
+        figures[f"threshold{bit}_high_mv"] = 1e3 * highs[bit]
+        figures[f"threshold{bit}_error_mv"] = 1e3 * bounds[bit]
+    figures["threshold_error_mv"] = 1e3 * float(bounds.max())
     figures["ramp_step_mv"] = 1e3 * float(np.median(np.diff(levels)))
 
     # Kickback on V2 after each rising edge of the ramp

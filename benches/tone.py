@@ -40,7 +40,7 @@ def main():
 
     # Log the thresholds that the tone crossed
     # The outer codes are rare at -6 dBFS, so the threshold row has a run of its own.
-    worst, constant = run.thresholds(FIT_FIRST, FIT_LAST, env.vdd)
+    worst, _, constant = run.thresholds(FIT_FIRST, FIT_LAST, env.vdd)
     print(f"preamp_pole_ns = {constant * 1e9:.3f}")
     if worst is None:
         spice.progress("a threshold was never crossed in the tone")

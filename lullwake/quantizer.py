@@ -49,13 +49,14 @@ def first_crossing(time, values, level, direction, start, stop=None):
 
 
 def thresholds(levels, bits, design=DESIGN_THRESHOLDS):
-    """Each bit's threshold from the input level at each decision and the bits decided.
+    """Each bit's bracket from the input level at each decision and the bits decided.
 
     A threshold lies between the highest level decided low and the lowest level decided
-    high. Where those overlap, the decisions disagree and the estimate is the middle of
-    the overlap. A bit never decided low (or high) lies below (or above) every level: its
-    estimate is then the lowest (or highest) level, a bound that understates the error.
-    Returns estimates, errors against design, and for each bit whether it was bracketed.
+    high. Where those overlap, the decisions disagree over the overlap. Either way the
+    error is bounded by the distance of the bracket's far end from design, so that an
+    unresolved bracket never reads as a small error. A bit never decided low (or high)
+    has no bracket, and its bound is infinite.
+    Returns the low ends, the high ends, the bounds and for each bit whether it was bracketed.
     """
     levels = np.asarray(levels, dtype=float)
     bits = np.asarray(bits)
@@ -64,29 +65,20 @@ def thresholds(levels, bits, design=DESIGN_THRESHOLDS):
     if levels.size < 2 or not np.all(np.isfinite(levels)):
         raise MeasurementError("thresholds: need at least two finite levels")
     bits = bits.astype(bool)
-    estimates = np.zeros(len(design))
-    bracketed = np.zeros(len(design), dtype=bool)
+    lows = np.full(len(design), np.nan)
+    highs = np.full(len(design), np.nan)
     for bit in range(len(design)):
         low = levels[~bits[:, bit]]
         high = levels[bits[:, bit]]
-        if low.size and high.size:
-            estimates[bit] = 0.5 * (low.max() + high.min())
-            bracketed[bit] = True
-        elif high.size:
-            estimates[bit] = levels.min()
-        else:
-            estimates[bit] = levels.max()
-    errors = np.abs(estimates - np.asarray(design))
-    return estimates, errors, bracketed
-
-
-def bracket_width(levels, bits, bit):
-    """Gap between the highest level decided low and the lowest decided high (negative if they overlap)."""
-    levels = np.asarray(levels, dtype=float)
-    column = np.asarray(bits).astype(bool)[:, bit]
-    if column.all() or not column.any():
-        raise MeasurementError(f"bracket: bit {bit} never changes")
-    return float(levels[column].min() - levels[~column].max())
+        if low.size:
+            lows[bit] = low.max()
+        if high.size:
+            highs[bit] = high.min()
+    bracketed = np.isfinite(lows) & np.isfinite(highs)
+    design = np.asarray(design, dtype=float)
+    bounds = np.full(len(design), np.inf)
+    bounds[bracketed] = np.maximum(np.abs(lows - design), np.abs(highs - design))[bracketed]
+    return lows, highs, bounds, bracketed
 
 
 def kickback(time, values, edges, before=0.2e-9, trend=5e-9, window=4e-9):
@@ -146,7 +138,8 @@ def loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, first, 
     counts[n] is the thermometer count decided at the n-th rising clock edge after first_rise,
     and the decisions from index first on are judged. The preamplifier output is fitted only
     while the comparator clock is low, because the latch kicks it back while deciding, and
-    only while V2 is within the preamplifier's linear range.
+    only while V2 is within the preamplifier's linear range. Returns the brackets and
+    bounds of thresholds() and the fitted pole and gain.
     """
     time, v2 = _record(time, v2, "loop thresholds")
     clock = np.asarray(clock, dtype=float)
@@ -168,6 +161,5 @@ def loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, first, 
         raise MeasurementError(f"loop thresholds: preamplifier gain {gain:.3f} has the wrong sign")
     levels = np.interp(edges, time, first_order(time, v2, constant))
     bits = counts[first:, None] > np.arange(len(DESIGN_THRESHOLDS))[None, :]
-    estimates, errors, bracketed = thresholds(levels, bits)
-    widths = np.array([bracket_width(levels, bits, bit) if bracketed[bit] else np.nan for bit in range(len(estimates))])
-    return estimates, errors, bracketed, widths, constant, gain
+    lows, highs, bounds, bracketed = thresholds(levels, bits)
+    return lows, highs, bounds, bracketed, constant, gain

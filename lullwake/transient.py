@@ -54,21 +54,27 @@ class Run:
         return np.interp(self.instants, self.time, self.table[plus] - self.table[minus])
 
     def thresholds(self, first_clock, last_clock, vdd):
-        """Thresholds of the running loop over a span of clocks, logged one a line.
+        """Threshold brackets of the running loop over a span of clocks, logged one a line.
 
         V2 is taken through the zero comparator's preamplifier pole, fitted in the same
-        run. Returns the worst error, or None when a threshold was never crossed, and the
-        fitted pole.
+        run. Returns the worst bound and the widest bracket, both None when a threshold
+        was never crossed, and the fitted pole.
         """
         preamp = self.table["xquant.xfront.xcomparator3.pop"] - self.table["xquant.xfront.xcomparator3.pon"]
-        estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
+        lows, highs, bounds, bracketed, constant, gain = quantizer.loop_thresholds(
             self.time, self.table["v2p"] - self.table["v2n"], self.table["xquant.ckc"], preamp,
             self.counts[:last_clock + 1], self.first_rise, decks.CLOCK_PERIOD, first_clock, vdd, PREAMP_CONSTANTS)
         spice.progress(f"preamplifier pole {constant * 1e9:.2f} ns, gain {gain:.2f}")
-        for bit in range(len(estimates)):
-            spice.progress(f"threshold {bit}: {estimates[bit] * 1e3:7.1f} mV, error {errors[bit] * 1e3:5.1f} mV"
-                           + (f", levels bracket it within {widths[bit] * 1e3:.1f} mV" if bracketed[bit] else ", never crossed"))
-        return (float(errors.max()) if bracketed.all() else None), constant
+        for bit in range(len(bounds)):
+            if bracketed[bit]:
+                spice.progress(f"threshold {bit}: decided low up to {lows[bit] * 1e3:7.1f} mV, high from "
+                               f"{highs[bit] * 1e3:7.1f} mV, bracket {abs(highs[bit] - lows[bit]) * 1e3:5.1f} mV"
+                               + (" (overlap)" if highs[bit] < lows[bit] else "") + f", bound {bounds[bit] * 1e3:5.1f} mV")
+            else:
+                spice.progress(f"threshold {bit}: never crossed")
+        if not bracketed.all():
+            return None, None, constant
+        return float(bounds.max()), float(np.abs(highs - lows).max()), constant
 
     def peak(self, plus, minus, first_clock, last_clock):
         """Largest differential magnitude between two clocks, between samples too."""

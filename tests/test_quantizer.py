@@ -38,23 +38,27 @@ def test_first_crossing_missing_fails():
         quantizer.first_crossing([0.0, 1.0], [0.0, 0.1], 0.5, "rise", 0.0)
 
 
-def test_thresholds_on_design_read_zero_error():
+def test_thresholds_bound_the_error_by_the_far_end():
+    print("thresholds: a 6 mV ramp bounds each error by its far end")
     design = np.array(quantizer.DESIGN_THRESHOLDS)
     levels, bits = ramp_decisions(design + 0.0031)
-    estimates, errors, bracketed = quantizer.thresholds(levels, bits)
+    lows, highs, bounds, bracketed = quantizer.thresholds(levels, bits)
     assert bracketed.all()
-    assert np.max(np.abs(estimates - design - 0.0031)) <= 0.003
-    assert np.max(errors) <= 0.0031 + 0.003
+    assert np.all(lows < design + 0.0031) and np.all(highs > design + 0.0031)
+    assert np.all(highs - lows == pytest.approx(0.006, abs=1e-9))
+    assert np.all(bounds >= 0.0031)
+    assert np.all(bounds <= 0.0031 + 0.006)
+    assert np.all(bounds == pytest.approx(np.maximum(np.abs(lows - design), np.abs(highs - design))))
 
 
 def test_thresholds_see_scale_and_sign():
     design = np.array(quantizer.DESIGN_THRESHOLDS)
     levels, bits = ramp_decisions(design * 2.5, start=-0.7, count=240)
-    estimates, errors, _ = quantizer.thresholds(levels, bits)
-    assert estimates[0] == pytest.approx(-0.5625, abs=0.003)
-    assert estimates[6] == pytest.approx(0.5625, abs=0.003)
-    assert errors[6] == pytest.approx(0.3375, abs=0.003)
-    assert errors[3] == pytest.approx(0.0, abs=0.003)
+    lows, highs, bounds, _ = quantizer.thresholds(levels, bits)
+    assert lows[0] < -0.5625 < highs[0]
+    assert lows[6] < 0.5625 < highs[6]
+    assert bounds[6] == pytest.approx(0.3375, abs=0.006)
+    assert bounds[3] <= 0.006
 
 
 def test_thresholds_pick_the_bit_in_either_order():
@@ -64,28 +68,47 @@ def test_thresholds_pick_the_bit_in_either_order():
         shifted[bit] += 0.012
         shifted[other] -= 0.004
         levels, bits = ramp_decisions(shifted)
-        _, errors, _ = quantizer.thresholds(levels, bits)
-        assert int(np.argmax(errors)) == bit
-        assert errors[bit] == pytest.approx(0.012, abs=0.003)
+        _, _, bounds, _ = quantizer.thresholds(levels, bits)
+        assert int(np.argmax(bounds)) == bit
+        assert bounds[bit] == pytest.approx(0.012, abs=0.006)
 
 
-def test_thresholds_disagreeing_decisions_take_the_overlap():
+def test_thresholds_wide_bracket_reads_its_far_end():
+    print("thresholds: a 23.7 mV bracket about -75 mV reads its far end, not its middle")
+    levels = np.array([-0.2, -0.0870, -0.0633, 0.1])
+    bits = np.zeros((4, 7), dtype=bool)
+    bits[:, :2] = True
+    bits[2:, 2] = True
+    bits[3, 3:] = True
+    lows, highs, bounds, bracketed = quantizer.thresholds(levels, bits)
+    assert bracketed[2]
+    assert lows[2] == pytest.approx(-0.0870) and highs[2] == pytest.approx(-0.0633)
+    assert bounds[2] == pytest.approx(0.0120, abs=1e-12)
+    # The middle of that bracket is only 0.15 mV from design
+    assert abs(0.5 * (lows[2] + highs[2]) + 0.075) < 0.0002
+
+
+def test_thresholds_overlap_reads_the_overlap_far_end():
+    print("thresholds: decisions that overlap bound the error by the overlap's far end")
     levels = np.array([-0.010, -0.004, 0.002, 0.008])
     bits = np.zeros((4, 7), dtype=bool)
     bits[:, :3] = True
     bits[1, 3] = True
     bits[2:, 3] = [False, True]
-    estimates, _, bracketed = quantizer.thresholds(levels, bits)
+    lows, highs, bounds, bracketed = quantizer.thresholds(levels, bits)
     assert bracketed[3]
-    assert estimates[3] == pytest.approx(-0.001, abs=1e-12)
+    assert highs[3] == pytest.approx(-0.004) and lows[3] == pytest.approx(0.002)
+    assert highs[3] < lows[3]
+    assert bounds[3] == pytest.approx(0.004, abs=1e-12)
 
 
-def test_thresholds_unswept_bit_is_a_bound():
+def test_thresholds_unswept_bit_has_no_bound():
     levels, bits = ramp_decisions(np.array(quantizer.DESIGN_THRESHOLDS) + [0, 0, 0, 0, 0, 0, 0.2])
-    estimates, errors, bracketed = quantizer.thresholds(levels, bits)
+    lows, highs, bounds, bracketed = quantizer.thresholds(levels, bits)
     assert not bracketed[6]
-    assert estimates[6] == pytest.approx(levels.max())
-    assert errors[6] == pytest.approx(levels.max() - 0.225)
+    assert np.isnan(highs[6]) and lows[6] == pytest.approx(levels.max())
+    assert bounds[6] == np.inf
+    assert bracketed[:6].all() and np.all(np.isfinite(bounds[:6]))
 
 
 def test_thresholds_refuse_wrong_shapes():
@@ -95,13 +118,6 @@ def test_thresholds_refuse_wrong_shapes():
         quantizer.thresholds(np.zeros(5), np.zeros((4, 7)))
     with pytest.raises(MeasurementError):
         quantizer.thresholds(np.array([0.0, np.nan]), np.zeros((2, 7)))
-
-
-def test_bracket_width_sign():
-    levels, bits = ramp_decisions(quantizer.DESIGN_THRESHOLDS)
-    assert quantizer.bracket_width(levels, bits, 3) == pytest.approx(0.006, abs=1e-9)
-    with pytest.raises(MeasurementError):
-        quantizer.bracket_width(levels, np.zeros_like(bits), 3)
 
 
 def test_kickback_ignores_a_ramp_and_finds_a_dip():
@@ -154,21 +170,21 @@ def test_loop_thresholds_find_the_pole_and_a_shifted_threshold():
     shift = np.zeros(7)
     shift[5] = 0.020
     time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(shift=shift)
-    estimates, errors, bracketed, widths, constant, gain = quantizer.loop_thresholds(
+    lows, highs, bounds, bracketed, constant, gain = quantizer.loop_thresholds(
         time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
     assert abs(constant - 1.2e-9) < 0.1e-9
     assert abs(gain - 2.5) < 0.1
     assert bracketed.all()
-    assert np.all(widths < 0.015)
-    # The levels fall about 7 mV apart near a threshold, which bounds the resolution
-    assert abs(errors[5] - 0.020) < 0.007
-    assert np.delete(errors, 5).max() < 0.007
+    assert np.all(highs - lows < 0.015)
+    # The levels fall about 7 mV apart near a threshold, which limits the resolution
+    assert 0.020 <= bounds[5] < 0.020 + 0.015
+    assert np.delete(bounds, 5).max() < 0.015
 
 
 def test_loop_thresholds_see_a_swapped_sign():
     time, v2, clock, preamp, counts, first_rise, period = synthetic_loop(sign=-1)
-    _, errors, _, _, _, _ = quantizer.loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
-    assert errors.max() > 0.1
+    _, _, bounds, _, _, _ = quantizer.loop_thresholds(time, v2, clock, preamp, counts, first_rise, period, 100, 1.2, CONSTANTS)
+    assert bounds.max() > 0.1
 
 
 def test_loop_thresholds_refuse_missing_decisions():
@@ -199,8 +215,9 @@ def synthetic_run(scale=1.0):
 
 def test_run_thresholds_give_the_worst_error_when_every_threshold_is_crossed():
     print("running-loop thresholds: every threshold crossed")
-    worst, constant = synthetic_run().thresholds(100, 299, 1.2)
-    assert worst is not None and worst < 0.007
+    worst, widest, constant = synthetic_run().thresholds(100, 299, 1.2)
+    assert worst is not None and worst < 0.015
+    assert widest is not None and 0 < widest < 0.015 and worst >= widest / 2
     assert abs(constant - 1.2e-9) < 0.1e-9
 
 
@@ -208,5 +225,5 @@ def test_run_thresholds_give_no_figure_when_an_outer_code_is_missing():
     print("running-loop thresholds: V2 too small to reach the outer codes")
     run = synthetic_run(scale=0.5)
     assert run.counts[100:].min() > 0 and run.counts[100:].max() < 7
-    worst, _ = run.thresholds(100, 299, 1.2)
-    assert worst is None
+    worst, widest, _ = run.thresholds(100, 299, 1.2)
+    assert worst is None and widest is None
