@@ -31,19 +31,14 @@ xbank2 vg2 out2 t0 t1 t2 t3 vdd 0 capbank2
 .control
 * Keep results in shell variables, because each ac run opens a new plot.
 
-* measure capacitance at codes 0, 8 and 15
+* measure capacitance at codes 0, 7 and 15
+* A set bit opens its units, so code 0 is the largest capacitor and code 7 has
+* the MSB's units alone switched in beside the fixed part.
 ac lin 1 1meg 1meg
 let c1 = 1e12 * imag(i(vground1)) / (2 * pi * 1e6)
 let c2 = 1e12 * imag(i(vground2)) / (2 * pi * 1e6)
 set c1_code0 = "$&c1"
 set c2_code0 = "$&c2"
-alterparam bit3=1
-reset
-ac lin 1 1meg 1meg
-let c1 = 1e12 * imag(i(vground1)) / (2 * pi * 1e6)
-let c2 = 1e12 * imag(i(vground2)) / (2 * pi * 1e6)
-set c1_code8 = "$&c1"
-set c2_code8 = "$&c2"
 alterparam bit0=1
 alterparam bit1=1
 alterparam bit2=1
@@ -51,14 +46,19 @@ reset
 ac lin 1 1meg 1meg
 let c1 = 1e12 * imag(i(vground1)) / (2 * pi * 1e6)
 let c2 = 1e12 * imag(i(vground2)) / (2 * pi * 1e6)
+set c1_code7 = "$&c1"
+set c2_code7 = "$&c2"
+alterparam bit3=1
+reset
+ac lin 1 1meg 1meg
+let c1 = 1e12 * imag(i(vground1)) / (2 * pi * 1e6)
+let c2 = 1e12 * imag(i(vground2)) / (2 * pi * 1e6)
 set c1_code15 = "$&c1"
 set c2_code15 = "$&c2"
 
-* sweep MSB node time constant with vg driven, code 8
+* sweep MSB node time constant with vg driven, code 7
 * The node's own parasitics are counted in tau, and Ron is tau over the measured MSB step, so both read slightly high.
-alterparam bit0=0
-alterparam bit1=0
-alterparam bit2=0
+alterparam bit3=0
 alterparam drive_out=0
 set ron_worst = 0
 set tau_worst = 0
@@ -68,8 +68,8 @@ foreach level 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8
   ac lin 1 1meg 1meg
   let tau1 = 1e9 * imag(1 / v(xbank1.s3) - 1) / (2 * pi * 1e6)
   let tau2 = 1e9 * imag(1 / v(xbank2.s3) - 1) / (2 * pi * 1e6)
-  let ron1 = tau1 / ($c1_code8 - $c1_code0) * 1e3
-  let ron2 = tau2 / ($c2_code8 - $c2_code0) * 1e3
+  let ron1 = tau1 / ($c1_code7 - $c1_code15) * 1e3
+  let ron2 = tau2 / ($c2_code7 - $c2_code15) * 1e3
   echo "MSB switch at $level V: bank1 $&ron1 ohm, $&tau1 ns; bank2 $&ron2 ohm, $&tau2 ns"
   let ron_worst = max($ron_worst, max(ron1, ron2))
   let tau_worst = max($tau_worst, max(tau1, tau2))

@@ -1,4 +1,4 @@
-* integrator1 alone, unity-gain frequency at TRIM1 code 8
+* integrator1 alone, unity-gain frequency at TRIM1 code 7
 
 * supplies, references and bias
 vvdd vdd_src 0 {vdd}
@@ -19,7 +19,7 @@ rvinp vinp_src vinp 50
 vvinn vinn_src 0 dc {vcm} ac 0.5 180
 rvinn vinn_src vinn 50
 
-* trim code 8 through 1 kohm
+* trim code 7 through 1 kohm
 vtlow tlow_src 0 0
 rtlow tlow_src tlow 1k
 vthigh thigh_src 0 {vdd}
@@ -35,7 +35,7 @@ rghigh ghigh_src ghigh 1k
 xint1 vinp vinn v1p v1n vrefp vrefn vcm
 + glow glow glow glow ghigh ghigh ghigh glow glow glow glow ghigh ghigh ghigh
 + ghigh ghigh ghigh ghigh glow glow glow ghigh ghigh ghigh ghigh glow glow glow
-+ tlow tlow tlow thigh ibn pd vdd 0 integrator1
++ thigh thigh thigh tlow ibn pd vdd 0 integrator1
 
 * integrator 2's input resistors into its virtual ground
 * Its op-amp holds that node at vcm within its offset, so a source stands in.
@@ -67,6 +67,6 @@ ac dec 100 1meg 20meg
 let h1db = db((v(v1p) - v(v1n)) / (v(vinp) - v(vinn)))
 meas ac ugf when h1db = 0
 let ugf_mhz = ugf / 1e6
-echo "ugf_code8_mhz = $&ugf_mhz"
+echo "ugf_code7_mhz = $&ugf_mhz"
 .endc
 .end

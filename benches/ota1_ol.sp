@@ -84,7 +84,7 @@ roln hfn vnext 1meg noisy=0
 bolp olinp 0 v = v(hfp) + 0.5 * v(dd)
 boln olinn 0 v = v(hfn) - 0.5 * v(dd)
 xol olinp olinn oloutp oloutn vcm ib_ol pd vddol 0 ota1
-xnetol oloutp oloutn olvgp olvgn vinp vinn vnext tlow tlow tlow thigh vdd 0 int1load
+xnetol oloutp oloutn olvgp olvgn vinp vinn vnext thigh thigh thigh tlow vdd 0 int1load
 xload olvgn olvgp ldoutp ldoutn vcm ib_load pd vdd 0 ota1
 eldp hldp vnext ldoutn ldoutp 0.5
 eldn hldn vnext ldoutp ldoutn 0.5

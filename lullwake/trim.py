@@ -9,10 +9,10 @@ from .signals import MeasurementError
 SEARCH_TEMP = 27
 SEARCH_VDD = 1.2
 CODES = range(16)
-# Every bank switch is on at code 15. From there Newton reaches any code's
+# Every bank switch is on at code 0. From there Newton reaches any code's
 # point in about 14 iterations, while a switch that had to turn on from the
 # nodesets of its off state took about 700.
-START_CODE = 15
+START_CODE = 0
 SESSION_LIMIT = 1800
 
 # The search only ranks codes 4.5% apart, so ten points a decade serve; a

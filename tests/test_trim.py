@@ -64,14 +64,33 @@ def test_design_frequencies():
     assert decks.DESIGN_UGF2 == pytest.approx(6.523e6, rel=1e-3)
 
 
-def sweep(first1, first2, step=0.955):
-    """Frequencies falling 4.5% a code from a start, for both integrators."""
-    return {code: (first1 * step ** code, first2 * step ** code) for code in trim.CODES}
+def capacitor(code):
+    """Bank capacitor of design against its code, code 0 the largest."""
+    return 1.32 - 0.045 * code
+
+
+def sweep(centre1, centre2, scale1=1.0, scale2=1.0):
+    """Frequencies of both integrators rising with the code, each at design on its centre code times a scale."""
+    return {code: (scale1 * decks.DESIGN_UGF1 * capacitor(centre1) / capacitor(code),
+                   scale2 * decks.DESIGN_UGF2 * capacitor(centre2) / capacitor(code)) for code in trim.CODES}
+
+
+def test_start_code_has_every_bank_switch_on():
+    print("a clear bit closes its switches, so the search starts from code 0")
+    assert trim.START_CODE == 0
+    assert decks.bits(trim.START_CODE) == [0, 0, 0, 0]
+
+
+def test_sweep_rises_with_the_code():
+    found = sweep(7, 8)
+    assert found[7][0] == pytest.approx(decks.DESIGN_UGF1)
+    assert found[0][0] < found[7][0] < found[15][0]
+    assert found[15][0] / found[0][0] == pytest.approx(1.32 / 0.645)
 
 
 def test_choose_takes_each_bank_from_its_own_integrator():
-    # Integrator 1 crosses design near code 7, integrator 2 near code 8
-    found = sweep(decks.DESIGN_UGF1 / 0.955 ** 7, decks.DESIGN_UGF2 / 0.955 ** 8)
+    # Integrator 1 crosses design at code 7, integrator 2 at code 8
+    found = sweep(7, 8)
     assert trim.choose(found) == (7, 8)
     swapped = {code: (pair[1] * decks.DESIGN_UGF1 / decks.DESIGN_UGF2, pair[0] * decks.DESIGN_UGF2 / decks.DESIGN_UGF1)
                for code, pair in found.items()}
@@ -80,19 +99,20 @@ def test_choose_takes_each_bank_from_its_own_integrator():
 
 def test_choose_takes_integrator2_from_its_slope():
     print("integrator 2 slope frequencies from imag(H2) at 1 MHz, design between codes 7 and 8")
-    imag = {7: 1.02 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY, 8: 0.975 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY}
+    imag = {7: 0.98 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY, 8: 1.025 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY}
     for order in ((7, 8), (8, 7)):
         log = "".join(f"code {code} ugf1 {decks.DESIGN_UGF1 * (1 + 0.01 * code):g} imag2 {imag[code]:.6g}\n"
                       for code in order)
         found = trim.parse_ugf(log, [7, 8])
         assert trim.closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2) == 7
-    imag = {7: 1.03 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY, 8: 0.98 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY}
+    imag = {7: 0.97 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY, 8: 1.02 * decks.DESIGN_UGF2 / trim.SLOPE_FREQUENCY}
     found = trim.parse_ugf("".join(f"code {code} ugf1 3e6 imag2 {imag[code]:.6g}\n" for code in (8, 7)), [7, 8])
     assert trim.closest({code: pair[1] for code, pair in found.items()}, decks.DESIGN_UGF2) == 8
 
 
 def test_choose_fails_at_either_end_of_a_bank():
+    print("a slow integrator needs the smallest capacitor, code 15; a fast one the largest, code 0")
     with pytest.raises(MeasurementError, match="TRIM1 landed on code 15"):
-        trim.choose(sweep(decks.DESIGN_UGF1 * 1.1 / 0.955 ** 15, decks.DESIGN_UGF2 / 0.955 ** 8))
+        trim.choose(sweep(15, 8, scale1=0.9))
     with pytest.raises(MeasurementError, match="TRIM2 landed on code 0"):
-        trim.choose(sweep(decks.DESIGN_UGF1 / 0.955 ** 7, decks.DESIGN_UGF2 * 0.8))
+        trim.choose(sweep(7, 0, scale2=1.2))
