@@ -144,3 +144,56 @@ def held_code_error(state, codes, target):
     if not np.isfinite(gain) or abs(gain) < 1e-9 * max(1.0, np.ptp(state)):
         raise MeasurementError("held code error: the integrator does not respond to the code")
     return float(-offset / gain) - target
+
+
+def settle_time(values, instants, target, tolerance, length=64, minimum=64):
+    """Earliest instant after which every moving mean stays within tolerance of the target.
+
+    Each mean is dated by its last sample. The figure is the end of the first
+    mean of the settled stretch, so the loop settled at that instant or up to
+    one sample before it. The stretch must hold at least minimum means,
+    otherwise the record ends too soon to tell a settled loop from a passing one.
+    """
+    record = finite_array(values, "settle time", minimum=length)
+    instants = finite_array(instants, "settle time instants", minimum=length)
+    if instants.size != record.size:
+        raise MeasurementError("settle time: values and instants differ in length")
+    if np.any(np.diff(instants) <= 0):
+        raise MeasurementError("settle time: instants are not rising")
+    if not tolerance > 0:
+        raise MeasurementError("settle time: tolerance must be positive")
+    means = moving_mean(record, length)
+    ends = instants[length - 1:]
+    outside = np.flatnonzero(np.abs(means - target) > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if means.size - first < minimum:
+        raise MeasurementError(f"settle time: only {means.size - first} means at the end of the record stay within "
+                               f"{tolerance:g} of {target:g}, fewer than {minimum}")
+    return float(ends[first])
+
+
+def settled_after(time, values, target, tolerance, start):
+    """Earliest time from start on after which a waveform stays within tolerance of a target.
+
+    The crossing into the band is interpolated between the two points around it.
+    A waveform that is still outside the band at its last point has not settled.
+    """
+    time = finite_array(time, "settled after time", minimum=2)
+    values = finite_array(values, "settled after values", minimum=2)
+    if time.size != values.size:
+        raise MeasurementError("settled after: time and values differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("settled after: time is not ordered")
+    if not tolerance > 0:
+        raise MeasurementError("settled after: tolerance must be positive")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("settled after: start lies outside the record")
+    error = np.abs(values - target) - tolerance
+    if error[-1] > 0:
+        raise MeasurementError(f"settled after: still {error[-1] + tolerance:.4g} from {target:g} at the end of the record")
+    outside = np.flatnonzero((error > 0) & (time >= start))
+    if outside.size == 0:
+        return float(start)
+    last = int(outside[-1])
+    share = error[last] / (error[last] - error[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]))
