@@ -3,7 +3,7 @@ CONFIG := signoff/lullwake.toml
 PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup test tone layout picture signoff pending crossings clean
+.PHONY: setup test tone layout picture signoff pending crossings trim-zero clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -50,6 +50,10 @@ build/crossings/%.log:
 		--out build/crossings/$* > $@.part 2>&1; echo "exit $$?" >> $@.part
 	@mv $@.part $@
 	@echo "crossings: done $(basename $*) at $(patsubst .%,%,$(suffix $*)), $$(tail -1 $@)"
+
+# Both trim codes at 0 at the slow and fast corners, outside CI
+trim-zero: layout
+	signoff sim $(CONFIG) trim_zero --corner slow,fast -j 2 --out build/trim_zero
 
 clean:
 	rm -rf build
