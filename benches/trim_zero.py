@@ -8,8 +8,9 @@ from lullwake import decks, signals, spice, transient
 from lullwake.signals import MeasurementError
 
 TRIM = 0
-CLOCKS = 112
+CLOCKS = 212
 JUDGED_FIRST = 12
+JUDGED_LENGTH = 100
 TONE_HZ = 500e3
 TONE_DBFS = -6
 RELEASE = 40e-9
@@ -35,19 +36,21 @@ def main():
     run = transient.simulate(env, "trim_zero", vinp, vinn, decks.pd_pulse(env.vdd, RELEASE), FIRST_RISE, CLOCKS,
                              TRIM, TRIM, window)
 
-    # Count the codes of the 100 clocks after the hold and the peak swings between samples
-    judged = run.counts[JUDGED_FIRST:CLOCKS]
-    found = histogram(judged)
-    outer = found[0] + found[signals.LEVELS]
-    spice.progress("output codes 0 to 7: " + " ".join(str(count) for count in found))
-    amplitude, _, _ = signals.sine_fit(signals.code_value(judged), TONE_HZ * decks.CLOCK_PERIOD)
-
-    for code, count in enumerate(found):
-        print(f"output_code_{code}_clocks = {count}")
-    print(f"outer_codes_pct = {100 * outer / judged.size:.2f}")
-    print(f"amplitude_dbfs = {signals.dbfs(amplitude):.4f}")
-    print(f"v1_peak_v = {run.peak('v1p', 'v1n', JUDGED_FIRST, CLOCKS - 1):.4f}")
-    print(f"v2_peak_v = {run.peak('v2p', 'v2n', JUDGED_FIRST, CLOCKS - 1):.4f}")
+    # Count the codes of the 100 clocks after the hold, and of the next 100, after the loop has
+    # recovered from the integrators that the hold left saturated
+    for label, first in (("", JUDGED_FIRST), ("late_", JUDGED_FIRST + JUDGED_LENGTH)):
+        last = first + JUDGED_LENGTH - 1
+        judged = run.counts[first:last + 1]
+        found = histogram(judged)
+        outer = found[0] + found[signals.LEVELS]
+        spice.progress(f"clocks {first} to {last}, output codes 0 to 7: " + " ".join(str(count) for count in found))
+        amplitude, _, _ = signals.sine_fit(signals.code_value(judged), TONE_HZ * decks.CLOCK_PERIOD)
+        for code, count in enumerate(found):
+            print(f"{label}output_code_{code}_clocks = {count}")
+        print(f"{label}outer_codes_pct = {100 * outer / judged.size:.2f}")
+        print(f"{label}amplitude_dbfs = {signals.dbfs(amplitude):.4f}")
+        print(f"{label}v1_peak_v = {run.peak('v1p', 'v1n', first, last):.4f}")
+        print(f"{label}v2_peak_v = {run.peak('v2p', 'v2n', first, last):.4f}")
 
 
 if __name__ == "__main__":
