@@ -3,7 +3,7 @@ CONFIG := signoff/lullwake.toml
 PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup test tone layout picture signoff pending crossings trim-zero clean
+.PHONY: setup test tone layout picture signoff pending crossings trim-zero start-up clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,6 +54,10 @@ build/crossings/%.log:
 # Both trim codes at 0 at the slow and fast corners, outside CI
 trim-zero: layout
 	signoff sim $(CONFIG) trim_zero --corner slow,fast -j 2 --out build/trim_zero
+
+# Op-amp start-up with the banks shorted through the hold, with mismatch, outside CI
+start-up:
+	signoff sim studies/lullwake.toml start_up -j 2 --out build/start_up
 
 clean:
 	rm -rf build

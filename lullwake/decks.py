@@ -99,14 +99,20 @@ GATES = ("gpp", "gnp", "gpn", "gnn")
 
 
 def gate_lines(vdd, count=STATIC_COUNT):
-    """Bench sources holding the 28 DAC gate lines at a thermometer count, each through 1 kohm."""
-    if not 0 <= count <= 7:
+    """Bench sources holding the 28 DAC gate lines at a thermometer count, each through 1 kohm.
+
+    A count of None opens every switch, as the quantizer does in PD and during its hold.
+    """
+    if count is not None and not 0 <= count <= 7:
         raise ValueError(f"thermometer count {count} outside 0 to 7")
     lines = []
     for unit in range(7):
         # A unit that is on puts its p side on VREFP and its n side on VREFN
-        on = unit < count
-        levels = {"gpp": not on, "gnp": not on, "gpn": on, "gnn": on}
+        if count is None:
+            levels = {"gpp": True, "gnp": False, "gpn": True, "gnn": False}
+        else:
+            on = unit < count
+            levels = {"gpp": not on, "gnp": not on, "gpn": on, "gnn": on}
         for gate in GATES:
             lines.append(f"v{gate}{unit} {gate}{unit}_src 0 {levels[gate] * vdd:g}")
             lines.append(f"r{gate}{unit} {gate}{unit}_src {gate}{unit} 1k")
@@ -131,12 +137,18 @@ def top_wiring(root, nets):
     return "\n".join(lines)
 
 
-def loop_filter(root, vdd, params, vinp, vinn, trim1, trim2, integrator1="integrator1", integrator2="integrator2"):
+def loop_filter(root, vdd, params, vinp, vinn, trim1, trim2, integrator1="integrator1", integrator2="integrator2",
+                pd="0", count=STATIC_COUNT, reset=None):
     """The two integrators alone, biased by the bias block, with their real loads.
 
     Integrator 1 drives integrator 2, and integrator 2 drives the quantizer's
-    input side with its comparator clock held low.
+    input side with its comparator clock held low. With reset set, both
+    integrators take one more port after pd, driven by that output of the
+    quantizer's power block (rst or rstn).
     """
+    if reset not in (None, "rst", "rstn"):
+        raise ValueError(f"reset must be rst or rstn of the quantizer's power block, not {reset}")
+    controls = "pd" if reset is None else f"pd {reset}"
     lines = [
         "* supplies and references",
         f"vvdd vdd_src 0 {vdd:g}",
@@ -155,7 +167,7 @@ def loop_filter(root, vdd, params, vinp, vinn, trim1, trim2, integrator1="integr
         "rvinn vinn_src vinn 50",
         "vckc ckc_src 0 0",
         "rckc ckc_src ckc 50",
-        "vpd pd_src 0 0",
+        f"vpd pd_src 0 {pd}",
         "rpd pd_src pd 1k",
     ]
     for bank, code in (("trim1", trim1), ("trim2", trim2)):
@@ -164,14 +176,18 @@ def loop_filter(root, vdd, params, vinp, vinn, trim1, trim2, integrator1="integr
             lines.append(f"r{bank}_{bit} {bank}_{bit}_src {bank}_{bit} 1k")
     lines += [
         "* DAC gate lines at a static code",
-        gate_lines(vdd),
+        gate_lines(vdd, count),
         "* bias, integrators and the quantizer's input side",
         "xbias ibias ib1 ib2 ib3 pd vdd 0 bias",
         f"xint1 vinp vinn v1p v1n vrefp vrefn vcm {gate_nets()} "
-        + " ".join(f"trim1_{bit}" for bit in range(4)) + f" ib1 pd vdd 0 {integrator1}",
+        + " ".join(f"trim1_{bit}" for bit in range(4)) + f" ib1 {controls} vdd 0 {integrator1}",
         f"xint2 v1p v1n v2p v2n vrefp vrefn vcm {gate_nets()} "
-        + " ".join(f"trim2_{bit}" for bit in range(4)) + f" ib2 pd vdd 0 {integrator2}",
+        + " ".join(f"trim2_{bit}" for bit in range(4)) + f" ib2 {controls} vdd 0 {integrator2}",
         "xfront v2p v2n vrefp vrefn vcm ckc ib3 pd " + " ".join(f"q{bit}" for bit in range(7)) + " vdd 0 quantizer_front",
+    ]
+    if reset is not None:
+        lines.append("xpower pd pdn rst rstn ib3 vddg vdd 0 quantizer_power")
+    lines += [
         "* top-level wiring",
         top_wiring(root, ("v1p", "v1n", "v2p", "v2n", "vcm")),
     ]

@@ -42,6 +42,29 @@ def test_gate_lines_in_both_extremes():
     assert all(all_on[f"vgpp{unit}"] == 0 and all_on[f"vgnn{unit}"] == 1 for unit in range(7))
 
 
+def test_gate_lines_open_every_switch_as_the_hold_does():
+    print("every PMOS gate high and every NMOS gate low, on both sides")
+    values = sources(decks.gate_lines(1.2, None))
+    for unit in range(7):
+        assert (values[f"vgpp{unit}"], values[f"vgpn{unit}"]) == (1.2, 1.2)
+        assert (values[f"vgnp{unit}"], values[f"vgnn{unit}"]) == (0.0, 0.0)
+
+
+def test_loop_filter_can_drive_a_reset_port_from_the_power_block():
+    text = decks.loop_filter(ROOT, 1.2, PARAMS, "dc 0.6", "dc 0.6", 0, 0, pd="pwl(0 1.2 1e-7 1.2 1.001e-7 0)",
+                             count=None, reset="rst")
+    instances = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
+    assert instances["xint1"][-5:-3] == ["pd", "rst"] and instances["xint2"][-5:-3] == ["pd", "rst"]
+    assert instances["xpower"][1:4] == ["pd", "pdn", "rst"] and instances["xpower"][-1] == "quantizer_power"
+    assert "vpd pd_src 0 pwl(0 1.2 1e-7 1.2 1.001e-7 0)" in text
+    assert sources(text)["vgpp0"] == 1.2 and sources(text)["vgnp0"] == 0.0
+    print("without a reset port the deck has no power block")
+    plain = decks.loop_filter(ROOT, 1.2, PARAMS, "dc 0.6", "dc 0.6", 0, 0)
+    assert "quantizer_power" not in plain and "vpd pd_src 0 0" in plain
+    with pytest.raises(ValueError):
+        decks.loop_filter(ROOT, 1.2, PARAMS, "dc 0.6", "dc 0.6", 0, 0, reset="pd")
+
+
 def test_top_wiring_keeps_only_named_nets(tmp_path):
     (tmp_path / "circuits").mkdir()
     (tmp_path / "circuits" / "lullwake.sp").write_text(
