@@ -18,9 +18,12 @@ xm9 vddg pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * After PD falls the comparator clock, the flip-flops and the DAC drivers stay held as in
 * PD until a mirror of the preamplifier bias has discharged xc2, about 200 ns. The first
 * decisions then come from biased preamplifiers, after the op-amps' start-up dip, and no
-* DAC current kicks the integrators while the op-amps start. The mirror needs no switch
-* of its own, because its gate is grounded in PD.
-xm5 rdel ibq vss vss sg13_lv_nmos w=0.5u l=6u ng=1  ; about 0.2 uA, with xc2 sets the hold
+* DAC current kicks the integrators while the op-amps start. The release is not timed
+* to the clock: without xm4 the slow hold ended 10 ns earlier, while CLK was high, and
+* the slow wake run stopped at that first decision, so xm4 stays and xm12 clears its node.
+xm4 rdel pdn stack1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xm5 stack1 ibq vss vss sg13_lv_nmos w=0.5u l=6u ng=1  ; about 0.2 uA, with xc2 sets the hold
+xm12 stack1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; clears the node between them in PD
 xm6 rdel pdn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1  ; precharges xc2 in PD
 xc2 rdel vss cap_cmim w=8u l=8u  ; 96 fF
 xm7 rstn rdel vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
