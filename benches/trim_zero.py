@@ -36,8 +36,7 @@ def main():
     run = transient.simulate(env, "trim_zero", vinp, vinn, decks.pd_pulse(env.vdd, RELEASE), FIRST_RISE, CLOCKS,
                              TRIM, TRIM, window)
 
-    # Count the codes of the 100 clocks after the hold, and of the next 100, after the loop has
-    # recovered from the integrators that the hold left saturated
+    # Count the codes of the 100 clocks after the hold and of the next 100
     for label, first in (("", JUDGED_FIRST), ("late_", JUDGED_FIRST + JUDGED_LENGTH)):
         last = first + JUDGED_LENGTH - 1
         judged = run.counts[first:last + 1]
