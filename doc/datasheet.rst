@@ -11,6 +11,12 @@ its own sign-off run. Each figure names the bench that made it; the corners are
 typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors
 wcs) and fast (ff, 1.26 V, 85 C, bcs).
 
+The trim codes below are in the first circuit's code sense, C = (0.64 +
+0.045 code) of design. The present banks count the other way, C = (1.32 -
+0.045 code) of design, so that code 0, the reset value of a trim register,
+gives the largest capacitor. Code c in these tables is code 15 - c of the
+present circuit.
+
 Operating conditions
 --------------------
 

@@ -24,11 +24,12 @@ every code then converges in about 14 iterations. The search takes 19 to
 
 Two details matter:
 
-- The first point is solved at code 15, where every bank switch is on.
-  Started from code 7, codes 8 to 15 took about 700 iterations each while
-  codes 0 to 7 took 14. A switch that must turn on from the nodesets of its
-  off state (its bank node floats at about 0.74 V, set by junction leakage)
-  defeats Newton, while a switch that turns off does not.
+- The first point is solved at code 0, where every bank switch is on.
+  Started from code 7 (in the first code sense), the codes that had to turn
+  the MSB switches on took about 700 iterations each, while the others took
+  14. A switch that must turn on from the nodesets of its off state (its
+  bank node floats at about 0.74 V, set by junction leakage) defeats Newton,
+  while a switch that turns off does not.
 - KLU stops with "doAnalyses: out of memory" as soon as a nodeset names a
   node between two rppd segments (found by bisection: a single nodeset on
   ``xint1.r1p1`` is enough). The first session uses KLU, the main session
@@ -205,9 +206,10 @@ The table compares the bench of commit 628e37c (sparse solver) with the
 present one (KLU) on the same extracted netlists, each run measured with
 ``/usr/bin/time`` (Python and ngspice), three runs at once. The present
 figures match those of ``signoff sim signoff/lullwake.toml loops --corner
-typical,slow,fast``. The lowest margin is at code 15 for every loop and
-corner, and every code of all four loops agrees between the two solvers
-within 0.0003 degree.
+typical,slow,fast``. The lowest margin is at the largest capacitor (code 15
+in the code sense of that run, code 0 now) for every loop and corner, and
+every code of all four loops agrees between the two solvers within 0.0003
+degree.
 
 .. list-table:: Lowest margins and CPU time, extracted integrator1
    :header-rows: 1

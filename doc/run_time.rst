@@ -212,7 +212,7 @@ Trim search and loop gain
 Both benches run the two integrators alone, each loaded by its real next
 stage, with every code in one ngspice session. An operating point of this
 loop filter takes about 800 Newton iterations from the guessed state, so a
-short first session solves it once at code 15 and writes its node voltages,
+short first session solves it once at code 0 and writes its node voltages,
 and the main session starts every code from them as nodesets. Each code then
 converges in about 14 iterations. The design notes give the details.
 

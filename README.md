@@ -54,7 +54,7 @@ The project's own rows, from the same run:
 | loop coefficients l[1] to l[5], worst signed error | at most 2% | -0.79% | +4.95% (printed) | -2.41% (printed) | met at typical |
 | DAC1 and DAC2 unit sigma, 10 samples | at most 0.1% | 0.150%, 0.146% | | | open |
 | bank switch Ron x C, MSB | at most 1 ns | 0.129 ns | 0.637 ns | 0.059 ns | met |
-| integrator1 alone: unity-gain frequency at TRIM1 code 8, extracted | 2.32 to 3.90 MHz | 2.89 MHz | 2.45 MHz | 3.46 MHz | met |
+| integrator1 alone: unity-gain frequency at the capacitor nearest design (TRIM1 code 8 in that run, code 7 in the present code sense), extracted | 2.32 to 3.90 MHz | 2.89 MHz | 2.45 MHz | 3.46 MHz | met |
 | integrator1: DRC, LVS, extraction | | | | | pass, 3.72 pF of wiring |
 
 In that run the typical running loop bracketed the -75 mV threshold only within 23.7 mV, so its 13.36 mV is the middle of that gap rather than a resolved offset; the other thresholds were bracketed within 1.2 to 12.8 mV.
@@ -71,7 +71,7 @@ The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units 
 | IBIAS | bias in | 10 uA into the pin, always on |
 | CLK | digital in | 50 MHz |
 | PD | digital in | power-down, active high, asynchronous; after it falls the quantizer holds D[6:0] at 0000000 and every DAC switch open for about 200 ns |
-| TRIM1[3:0], TRIM2[3:0] | digital in | static capacitor-bank codes, C = (0.64 + 0.045 code) of design |
+| TRIM1[3:0], TRIM2[3:0] | digital in | static capacitor-bank codes, C = (1.32 - 0.045 code) of design; code 0, the reset value of a trim register, is the largest capacitor |
 | D[6:0] | digital out | thermometer code, valid after the falling clock edge, cleared in PD |
 
 The output code is the count of ones in D[6:0]; k ones stand for (2k - 7)/7 of full scale. The binary output DOUT[2:0] and the READY flag of the logic block are not built yet. When the logic is built, the power-down bench must hold its transistor netlist with PD high and the clock stopped, within 0.6 uA at ff, 1.26 V, 85 C, and its switching current must count in the active figure.
@@ -95,7 +95,7 @@ Run the tests of the measurement code:
 
     make test
 
-`.ci/run` installs what it needs, runs `make test`, draws the layout, then runs `signoff run` on every configuration in `signoff/` (`integrator1.toml` checks the drawn integrator alone, `lullwake.toml` the modulator) and prints the pending list. A whole run took 59.4 minutes on 8 cores, set by the 400-clock tone transients on the extracted first integrator and the quantizer runs behind them; `doc/run_time.rst` gives the times. `make crossings` runs each block's shortest bench at three crossed corners outside CI; `doc/crossings.rst` holds the results.
+`.ci/run` installs what it needs, runs `make test`, draws the layout, then runs `signoff run` on every configuration in `signoff/` (`integrator1.toml` checks the drawn integrator alone, `lullwake.toml` the modulator) and prints the pending list. A whole run took 59.4 minutes on 8 cores, set by the 400-clock tone transients on the extracted first integrator and the quantizer runs behind them; `doc/run_time.rst` gives the times. `make crossings` runs each block's shortest bench at three crossed corners outside CI; `doc/crossings.rst` holds the results. `make trim-zero` runs the tone with both trim codes at 0 at slow and fast, and `make start-up` the op-amps' start-up with the banks shorted through the hold (`studies/lullwake.toml`), both outside CI; `doc/design_notes_wake.rst` holds their results.
 
 ## Benches
 
@@ -105,7 +105,7 @@ Every modulator bench drives the modulator through the same sources: VDD through
 |---|---|---|
 | tone | trim search, then 400 clocks of the whole modulator with a -6 dBFS 500 kHz tone | sine-fit amplitude over clocks 100 to 399, supply current, peak V1 and V2, the preamplifier pole of the running loop |
 | loop_threshold | trim search, then 180 clocks of the whole modulator with a -2 dBFS 1.2 MHz tone | worst threshold error of the running loop over clocks 30 to 179 |
-| wake | trim search, PD high for 0.5 us, then 4.5 us with a dc input at half full scale | worst 64-clock mean error from 3.0 to 4.5 us after release, signed static error |
+| wake | trim search, PD high for 0.5 us, then 4.5 us with a dc input at half full scale | worst 64-clock mean error from 3.0 to 4.5 us after release, signed static error, settle time (the end of the first 64-clock mean after which every mean stays within 1% FS), peak V1 and V2 in the first 30 clocks |
 | ugf | trim search at 27 C and 1.2 V, then the first integrator's unity-gain frequency at the row's temperature and supply | error against 3.183 MHz, chosen TRIM1 code |
 | loops | both op-amps' loop gain in their integrators at all 16 codes, and the CMFB loops | lowest phase margins |
 | pd | PD high, clock stopped | current of VDD, VREFP and VREFN, each block's current, logic nodes left between 10% and 90% of VDD |
@@ -121,7 +121,7 @@ At -6 dBFS an ideal loop visits each outer code about once in 700 clocks, so the
 ## Documents
 
 - `doc/design_review.rst`: the reviews of the plan, with the run that covers each case.
-- `doc/design_notes.rst` and `doc/design_notes_*.rst`: failures met during design, with cause and fix, by area (modulator, benches, quantizer, loop filter, layout).
+- `doc/design_notes.rst` and `doc/design_notes_*.rst`: failures met during design, with cause and fix, by area (modulator, benches, quantizer, loop filter, layout, trim code sense and wake).
 - `doc/run_time.rst`: the order of the sign-off runs and the CPU time of each bench.
 - `doc/crossings.rst`: block benches at the crossed corners.
 - `doc/datasheet.rst`: operating conditions and the first circuit's curves (`doc/tone_typical.png`, `doc/trim_search.png`, generated by `tools/plots.py`); `doc/integrator1.png`, the drawn first integrator, generated by `tools/layout_picture.py`.
