@@ -17,13 +17,14 @@ ibq bias_supply ibq {ibias}
 vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclock clock_source clk 50
 
-* power-down for the first 2 ns clears the flip-flops; the quantizer then holds its
-* drivers off for its delayed start, about 300 ns here, so the steps come 500 ns later
-vpd pd_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* power-down low from the operating point on
+* Starting with PD low skips the quantizer's delayed start, so the steps do not
+* depend on its length. The first clock clears the flip-flops to code 0.
+vpd pd_source 0 dc 0
 rpd pd_source pd 1k
 
-* full-scale input, code 0 to 7 at the 555 ns fall and back at the 595 ns fall
-vinput input 0 pwl(0 -300m 530n -300m 530.2n 300m 570n 300m 570.2n -300m)
+* full-scale input, code 0 to 7 at the 75 ns fall and back at the 115 ns fall
+vinput input 0 pwl(0 -300m 50n -300m 50.2n 300m 90n 300m 90.2n -300m)
 binp inp_source 0 v = {vcm} + 0.5*v(input)
 binn inn_source 0 v = {vcm} - 0.5*v(input)
 rinp inp_source inp 50
@@ -57,21 +58,21 @@ xdac2 out2p out2n vrefp vrefn
 + gpp0 gpp1 gpp2 gpp3 gpp4 gpp5 gpp6 gnp0 gnp1 gnp2 gnp3 gnp4 gnp5 gnp6
 + gpn0 gpn1 gpn2 gpn3 gpn4 gpn5 gpn6 gnn0 gnn1 gnn2 gnn3 gnn4 gnn5 gnn6 vdd 0 dac2
 
-.save v(clk) v(vdd) v(vrefp) v(vrefn) v(out1p) i(vground1p) i(vground1n) i(vground2p) i(vground2n)
+.save v(clk) v(vdd) v(vdd_source) v(vrefp) v(vrefn) v(out1p) i(vground1p) i(vground1n) i(vground2p) i(vground2n)
 .save v(gpp0) v(gpp1) v(gpp2) v(gpp3) v(gpp4) v(gpp5) v(gpp6) v(gnp0) v(gnp1) v(gnp2) v(gnp3) v(gnp4)
 .save v(gnp5) v(gnp6) v(gpn0) v(gpn1) v(gpn2) v(gpn3) v(gpn4) v(gpn5) v(gpn6) v(gnn0) v(gnn1) v(gnn2)
 .save v(gnn3) v(gnn4) v(gnn5) v(gnn6) v(d3) v(xdac1.tp0) v(xdac1.tn0) v(xdac2.tp0) v(xdac2.tn0)
 
 .control
-tran 0.1n 620n
-meas tran vhigh find v(vdd) at=550n > /dev/null
+tran 0.1n 140n
+meas tran vhigh find v(vdd) at=70n > /dev/null
 let half = vhigh/2
 let idiff1 = i(vground1p) - i(vground1n)
 let idiff2 = i(vground2p) - i(vground2n)
 
 * falling clock edges that move the code
-meas tran fall_up when v(clk)=half fall=1 td=550n > /dev/null
-meas tran fall_down when v(clk)=half fall=1 td=590n > /dev/null
+meas tran fall_up when v(clk)=half fall=1 td=70n > /dev/null
+meas tran fall_down when v(clk)=half fall=1 td=110n > /dev/null
 
 * overlap of each unit's switches, break crossing minus make crossing at half supply
 * Up is code 0 to 7: p-side units move to VREFP (gnp falls, then gpp falls) and n-side
@@ -109,37 +110,37 @@ let clock_gate_max = 1e9 * vecmax(make)
 let clock_gate_min = 1e9 * vecmin(make)
 
 * current delay from the mean make edge of each step
-meas tran cross1_rise when idiff1=0 rise=1 td=550n > /dev/null
-meas tran cross1_fall when idiff1=0 fall=1 td=590n > /dev/null
-meas tran cross2_rise when idiff2=0 rise=1 td=550n > /dev/null
-meas tran cross2_fall when idiff2=0 fall=1 td=590n > /dev/null
-meas tran make_rise when v(gpp3)=half fall=1 td=550n > /dev/null
-meas tran make_fall when v(gnp3)=half rise=1 td=590n > /dev/null
+meas tran cross1_rise when idiff1=0 rise=1 td=70n > /dev/null
+meas tran cross1_fall when idiff1=0 fall=1 td=110n > /dev/null
+meas tran cross2_rise when idiff2=0 rise=1 td=70n > /dev/null
+meas tran cross2_fall when idiff2=0 fall=1 td=110n > /dev/null
+meas tran make_rise when v(gpp3)=half fall=1 td=70n > /dev/null
+meas tran make_fall when v(gnp3)=half rise=1 td=110n > /dev/null
 let delay1 = 1e9 * max(cross1_rise - make_rise, cross1_fall - make_fall)
 let delay2 = 1e9 * max(cross2_rise - make_rise, cross2_fall - make_fall)
 
 * read settled full scale before each edge
-meas tran ilow1 find idiff1 at=554.9n > /dev/null
-meas tran ihigh1 find idiff1 at=594.9n > /dev/null
-meas tran ilow2 find idiff2 at=554.9n > /dev/null
-meas tran ihigh2 find idiff2 at=594.9n > /dev/null
+meas tran ilow1 find idiff1 at=74.9n > /dev/null
+meas tran ihigh1 find idiff1 at=114.9n > /dev/null
+meas tran ilow2 find idiff2 at=74.9n > /dev/null
+meas tran ihigh2 find idiff2 at=114.9n > /dev/null
 let ifs1 = 1e6 * (ihigh1 - ilow1) / 2
 let ifs2 = 1e6 * (ihigh2 - ilow2) / 2
 
 * compare switch drop with string drop, unit 0 of each side
-meas tran refp_high find v(vrefp) at=594.9n > /dev/null
-meas tran refn_high find v(vrefn) at=594.9n > /dev/null
-meas tran refp_low find v(vrefp) at=554.9n > /dev/null
-meas tran refn_low find v(vrefn) at=554.9n > /dev/null
-meas tran top1p_high find v(xdac1.tp0) at=594.9n > /dev/null
-meas tran top1n_high find v(xdac1.tn0) at=594.9n > /dev/null
-meas tran top1p_low find v(xdac1.tp0) at=554.9n > /dev/null
-meas tran top1n_low find v(xdac1.tn0) at=554.9n > /dev/null
-meas tran top2p_high find v(xdac2.tp0) at=594.9n > /dev/null
-meas tran top2n_high find v(xdac2.tn0) at=594.9n > /dev/null
-meas tran top2p_low find v(xdac2.tp0) at=554.9n > /dev/null
-meas tran top2n_low find v(xdac2.tn0) at=554.9n > /dev/null
-meas tran vground find v(out1p) at=594.9n > /dev/null
+meas tran refp_high find v(vrefp) at=114.9n > /dev/null
+meas tran refn_high find v(vrefn) at=114.9n > /dev/null
+meas tran refp_low find v(vrefp) at=74.9n > /dev/null
+meas tran refn_low find v(vrefn) at=74.9n > /dev/null
+meas tran top1p_high find v(xdac1.tp0) at=114.9n > /dev/null
+meas tran top1n_high find v(xdac1.tn0) at=114.9n > /dev/null
+meas tran top1p_low find v(xdac1.tp0) at=74.9n > /dev/null
+meas tran top1n_low find v(xdac1.tn0) at=74.9n > /dev/null
+meas tran top2p_high find v(xdac2.tp0) at=114.9n > /dev/null
+meas tran top2n_high find v(xdac2.tn0) at=114.9n > /dev/null
+meas tran top2p_low find v(xdac2.tp0) at=74.9n > /dev/null
+meas tran top2n_low find v(xdac2.tn0) at=74.9n > /dev/null
+meas tran vground find v(out1p) at=114.9n > /dev/null
 let share = vector(8)
 let share[0] = (refp_high - top1p_high) / (top1p_high - vground)
 let share[1] = (top1n_high - refn_high) / (vground - top1n_high)
@@ -163,6 +164,8 @@ echo "dac2_ifs_ua = $&ifs2"
 echo "ron_pct = $&ron"
 
 * measure capacitance on one virtual ground, every switch open in power-down
+let pd_level = v(vdd_source)[0]
+alter vpd dc = $&pd_level
 ac lin 1 1meg 1meg
 let cvg1 = -1e15 * imag(i(vground1p)) / (2 * pi * 1e6)
 let cvg2 = -1e15 * imag(i(vground2p)) / (2 * pi * 1e6)
