@@ -129,16 +129,24 @@ rswn swoutn vnext 20k
 
 
 
-* start Newton with every op-amp near its operating point
-* Without the internal nodes the slow corner's operating point fails.
-.nodeset v(olinp)=0.6 v(olinn)=0.6 v(oloutp)=0.6 v(oloutn)=0.6 v(olvgp)=0.6 v(olvgn)=0.6 v(ldoutp)=0.6 v(ldoutn)=0.6
-+ v(a0inp)=0.6 v(a0inn)=0.6 v(a0outp)=0.6 v(a0outn)=0.6 v(a0vgp)=0.6 v(a0vgn)=0.6 v(a15inp)=0.6 v(a15inn)=0.6
-+ v(a15outp)=0.6 v(a15outn)=0.6 v(a15vgp)=0.6 v(a15vgn)=0.6 v(swoutp)=0.6 v(swoutn)=0.6
-+ v(xol.tail)=0.3 v(xol.o1a)=0.6 v(xol.o1b)=0.6 v(xol.cmn)=0.4
-+ v(xload.tail)=0.3 v(xload.o1a)=0.6 v(xload.o1b)=0.6 v(xload.cmn)=0.4
-+ v(xa0.tail)=0.3 v(xa0.o1a)=0.6 v(xa0.o1b)=0.6 v(xa0.cmn)=0.4
-+ v(xa15.tail)=0.3 v(xa15.o1a)=0.6 v(xa15.o1b)=0.6 v(xa15.cmn)=0.4
-+ v(xsw.tail)=0.3 v(xsw.o1a)=0.6 v(xsw.o1b)=0.6 v(xsw.cmn)=0.4
+* start Newton at the slow corner's operating point
+* From these voltages Newton converges directly at all three corners. Guesses of 0.3
+* to 0.6 V on fewer nodes left the slow corner to ngspice's transient fallback.
+.nodeset v(olinp)=0.6 v(olinn)=0.6 v(oloutp)=0.585 v(oloutn)=0.585 v(olvgp)=0.6 v(olvgn)=0.6 v(ldoutp)=0.585 v(ldoutn)=0.585
++ v(a0inp)=0.6 v(a0inn)=0.6 v(a0outp)=0.585 v(a0outn)=0.585 v(a0vgp)=0.6 v(a0vgn)=0.6 v(a15inp)=0.6 v(a15inn)=0.6
++ v(a15outp)=0.585 v(a15outn)=0.585 v(a15vgp)=0.6 v(a15vgn)=0.6 v(swoutp)=0.585 v(swoutn)=0.585
++ v(ib_ol)=0.414 v(ib_load)=0.414 v(ib_code0)=0.414 v(ib_code15)=0.414 v(ib_swing)=0.414 v(ib_spare)=0.414
++ v(ibias1)=0.421 v(ibias2)=0.421
++ v(xol.pb)=0.485 v(xol.vcas)=0.842 v(xol.vrep)=0.4 v(xol.d1a)=0.386 v(xol.d1b)=0.386 v(xol.o1a)=0.559 v(xol.o1b)=0.559 v(xol.zca)=0.585
++ v(xol.zcb)=0.585 v(xol.cms)=0.585 v(xol.cmc)=0.576 v(xol.cmd)=0.566 v(xol.tcma)=0.168 v(xol.tcmb)=0.175 v(xol.cmn)=0.458 v(xol.tail)=0.261
++ v(xload.pb)=0.485 v(xload.vcas)=0.842 v(xload.vrep)=0.4 v(xload.d1a)=0.386 v(xload.d1b)=0.386 v(xload.o1a)=0.559 v(xload.o1b)=0.559 v(xload.zca)=0.585
++ v(xload.zcb)=0.585 v(xload.cms)=0.585 v(xload.cmc)=0.576 v(xload.cmd)=0.566 v(xload.tcma)=0.168 v(xload.tcmb)=0.175 v(xload.cmn)=0.458 v(xload.tail)=0.261
++ v(xa0.pb)=0.485 v(xa0.vcas)=0.842 v(xa0.vrep)=0.4 v(xa0.d1a)=0.386 v(xa0.d1b)=0.386 v(xa0.o1a)=0.559 v(xa0.o1b)=0.559 v(xa0.zca)=0.585
++ v(xa0.zcb)=0.585 v(xa0.cms)=0.585 v(xa0.cmc)=0.576 v(xa0.cmd)=0.566 v(xa0.tcma)=0.168 v(xa0.tcmb)=0.175 v(xa0.cmn)=0.458 v(xa0.tail)=0.261
++ v(xa15.pb)=0.485 v(xa15.vcas)=0.842 v(xa15.vrep)=0.4 v(xa15.d1a)=0.386 v(xa15.d1b)=0.386 v(xa15.o1a)=0.559 v(xa15.o1b)=0.559 v(xa15.zca)=0.585
++ v(xa15.zcb)=0.585 v(xa15.cms)=0.585 v(xa15.cmc)=0.576 v(xa15.cmd)=0.566 v(xa15.tcma)=0.168 v(xa15.tcmb)=0.175 v(xa15.cmn)=0.458 v(xa15.tail)=0.261
++ v(xsw.pb)=0.485 v(xsw.vcas)=0.842 v(xsw.vrep)=0.4 v(xsw.d1a)=0.386 v(xsw.d1b)=0.386 v(xsw.o1a)=0.559 v(xsw.o1b)=0.559 v(xsw.zca)=0.585
++ v(xsw.zcb)=0.585 v(xsw.cms)=0.585 v(xsw.cmc)=0.576 v(xsw.cmd)=0.566 v(xsw.tcma)=0.168 v(xsw.tcmb)=0.175 v(xsw.cmn)=0.458 v(xsw.tail)=0.261
 .control
 set wr_singlescale
 

@@ -170,7 +170,7 @@ let tc1 = -v(xa1.cmc)/v(xa1.cms)*ac1.gcm1
 let tc2 = -v(xa2.cmc)/v(xa2.cms)*ac1.gcm2
 let n = length(f)
 
-* unity crossings, highest one
+* unity crossings, highest one, margins wrapped to +-180 deg
 let y = db(t1)
 let p = 180/pi*cph(t1)
 let k = n - 1
@@ -181,6 +181,7 @@ while k > 0
     if y[k] < 0
       let fc1 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
       let pm1 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
+      let pm1 = pm1 - 360*floor((pm1 + 180)/360)
       break
     end
   end
@@ -196,6 +197,7 @@ while k > 0
     if y[k] < 0
       let fc2 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
       let pm2 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
+      let pm2 = pm2 - 360*floor((pm2 + 180)/360)
       break
     end
   end
@@ -211,6 +213,7 @@ while k > 0
     if y[k] < 0
       let fcc1 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
       let pmc1 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
+      let pmc1 = pmc1 - 360*floor((pmc1 + 180)/360)
       break
     end
   end
@@ -226,6 +229,7 @@ while k > 0
     if y[k] < 0
       let fcc2 = f[k-1]*(f[k]/f[k-1])^(y[k-1]/(y[k-1]-y[k]))
       let pmc2 = 180 + p[k-1] + (p[k]-p[k-1])*y[k-1]/(y[k-1]-y[k])
+      let pmc2 = pmc2 - 360*floor((pmc2 + 180)/360)
       break
     end
   end
