@@ -23,6 +23,12 @@ TAIL_WAIT = 85e-9
 PD_HOLD = 140e-9
 READ_OFFSET = 19e-9
 TRIM2 = 8
+# The clock runs only while V2 is within WINDOW of a design threshold, so each
+# threshold keeps the ramp's 6 mV resolution while the clocks between them are
+# skipped. V2 lags the target by about 10 mV (typical), and 24 mV leaves room for a
+# threshold 15 mV off and a few mV more lag at the other corners.
+WINDOW = 0.024
+LAG = 0.010
 GATES = [f"{group}{unit}" for group in ("gpp", "gnp", "gpn", "gnn") for unit in range(7)]
 OUTPUTS = [f"d{bit}" for bit in range(7)]
 LADDER = ["tap5", "tap6", "tap7", "vcm", "tap9", "tap10", "tap11"]
@@ -30,13 +36,23 @@ PREAMP = [f"xquant.xfront.xcomparator{bit}.{side}" for bit in range(7) for side 
 SUPPLIES = ["vam_vdd", "vam_vrefp", "vam_vrefn"]
 
 
+def clocked(start=RAMP_START, step=RAMP_STEP, clocks=CLOCKS, design=quantizer.DESIGN_THRESHOLDS,
+            window=WINDOW, lag=LAG):
+    """Indices of the ramp's clocks whose expected V2 lies within window of a design threshold."""
+    expected = start + step * (np.arange(clocks) + 0.5) - lag
+    near = np.abs(expected[:, None] - np.asarray(design)[None, :]) <= window
+    return np.nonzero(near.any(axis=1))[0]
+
+
 def timeline():
     """Times of the ramp's rising edges, the three sweeps, the two last clocks and power-down.
 
-    With the clock held low, V2 sweeps down, up and down again across every threshold;
-    the last sweep ends with four clocks that take the code back to 0.
+    The target ramps over CLOCKS periods, and the clock rises only in the windows
+    around the thresholds. With the clock held low, V2 then sweeps down, up and down
+    again across every threshold; the last sweep ends with four clocks that take the
+    code back to 0.
     """
-    edges = FIRST_RISE + PERIOD * np.arange(CLOCKS)
+    edges = FIRST_RISE + PERIOD * clocked()
     jumps = FIRST_RISE + PERIOD * CLOCKS + SWEEP * np.arange(3)
     tail = jumps[2] + TAIL_WAIT + PERIOD * np.arange(TAIL_CLOCKS)
     power_down = tail[-1] + PERIOD + 15e-9
@@ -167,6 +183,46 @@ def deck(env):
     return "\n".join(lines), columns
 
 
+def threshold_errors(levels, bits, step):
+    """Each bit's threshold and its error against design, as a bound where the levels do not resolve it.
+
+    A threshold bracketed by levels at most 1.5 steps apart gets the middle of its
+    bracket. Otherwise, where it lies in a gap between windows, its error is the
+    distance of the bracket's far end from design, and where it was never crossed,
+    the distance of the nearest level, which understates it.
+    """
+    estimates, errors, bracketed = quantizer.thresholds(levels, bits)
+    design = np.asarray(quantizer.DESIGN_THRESHOLDS)
+    levels = np.asarray(levels, dtype=float)
+    bits = np.asarray(bits).astype(bool)
+    for bit in range(len(design)):
+        if not bracketed[bit]:
+            spice.progress(f"bit {bit} never changed in the ramp; its error is a lower bound")
+            continue
+        width = quantizer.bracket_width(levels, bits, bit)
+        if width > 1.5 * step:
+            low = levels[~bits[:, bit]].max()
+            high = levels[bits[:, bit]].min()
+            errors[bit] = max(abs(low - design[bit]), abs(high - design[bit]))
+            spice.progress(f"bit {bit} is bracketed only within {width * 1e3:.1f} mV; its error is the far end's")
+    return estimates, errors
+
+
+def clocked_mean(time, values, edges, period):
+    """Mean of a record over the clock periods that start at the given edges."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or edges[0] < time[0] or edges[-1] + period > time[-1]:
+        raise MeasurementError("clocked mean: the record does not cover every clock period")
+    total = 0.0
+    for edge in edges:
+        inside = (time > edge) & (time < edge + period)
+        span = np.concatenate([[edge], time[inside], [edge + period]])
+        total += np.trapezoid(np.interp(span, time, values), span)
+    return total / (edges.size * period)
+
+
 def measure(time, table, vdd):
     """Every figure of the run, from the table of saved nodes."""
     edges, jumps, tail, power_down, stop = timeline()
@@ -179,21 +235,20 @@ def measure(time, table, vdd):
     # Thresholds from V2 at each rising edge against the bits read before the next
     clock = time, table["clk"]
     rises = quantizer.crossings(*clock, half, "rise", stop=jump)
-    if rises.size != CLOCKS:
-        raise MeasurementError(f"found {rises.size} rising clock edges in the ramp, expected {CLOCKS}")
+    if rises.size != edges.size:
+        raise MeasurementError(f"found {rises.size} rising clock edges in the ramp, expected {edges.size}")
     levels = np.interp(rises, time, v2)
     bits = np.column_stack([np.interp(edges + READ_OFFSET, time, table[name]) for name in OUTPUTS])
     undecided = (bits > 0.1 * vdd) & (bits < 0.9 * vdd)
     if undecided.any():
         raise MeasurementError(f"{int(undecided.sum())} D samples between 10% and 90% of vdd")
-    estimates, errors, bracketed = quantizer.thresholds(levels, bits > half)
+    step = float(np.median(np.diff(levels)))
+    estimates, errors = threshold_errors(levels, bits > half, step)
     for bit in range(7):
         figures[f"threshold{bit}_mv"] = 1e3 * estimates[bit]
         figures[f"threshold{bit}_error_mv"] = 1e3 * errors[bit]
-        if not bracketed[bit]:
-            spice.progress(f"bit {bit} never changed in the ramp; its error is a lower bound")
     figures["threshold_error_mv"] = 1e3 * float(errors.max())
-    figures["ramp_step_mv"] = 1e3 * float(np.median(np.diff(levels)))
+    figures["ramp_step_mv"] = 1e3 * step
 
     # Kickback on V2 after each rising edge of the ramp
     later = rises[1:]
@@ -222,10 +277,9 @@ def measure(time, table, vdd):
     figures["clock_to_gate_ns"] = 1e9 * float(np.mean(makes))
     figures["clock_to_gate_max_ns"] = 1e9 * float(np.max(makes))
 
-    # Active current of the quantizer and ladder over the ramp, references counted each
-    span = (time >= edges[0]) & (time <= jump)
-    active = sum(abs(np.trapezoid(table[source][span], time[span])) for source in SUPPLIES) / (time[span][-1] - time[span][0])
-    figures["supply_ua"] = 1e6 * active
+    # Active current of the quantizer and ladder over the clocked periods of the ramp,
+    # references counted each
+    figures["supply_ua"] = 1e6 * sum(abs(clocked_mean(time, table[source], edges, PERIOD)) for source in SUPPLIES)
 
     # Power-down: current at the end, lines and outputs cleared
     late = time >= stop - 40e-9

@@ -1,0 +1,93 @@
+"""Quantizer bench windows and threshold bounds"""
+
+import numpy as np
+import pytest
+
+from benches import quantizer_tran
+from lullwake import quantizer
+from lullwake.signals import MeasurementError
+
+STEP = 0.006
+
+
+def window_decisions(true_thresholds, lag=0.010):
+    """V2 levels at the clocked edges and the bits decided there."""
+    kept = quantizer_tran.clocked()
+    levels = quantizer_tran.RAMP_START + STEP * (kept + 0.5) - lag
+    bits = levels[:, None] > np.asarray(true_thresholds)[None, :]
+    return levels, bits
+
+
+def test_windows_keep_the_ramp_step_around_every_threshold():
+    kept = quantizer_tran.clocked()
+    assert 50 <= kept.size <= 64
+    levels = quantizer_tran.RAMP_START + STEP * (kept + 0.5) - quantizer_tran.LAG
+    for design in quantizer.DESIGN_THRESHOLDS:
+        near = levels[np.abs(levels - design) <= quantizer_tran.WINDOW + 1e-9]
+        assert near.min() <= design - 0.018 and near.max() >= design + 0.018
+        assert np.all(np.diff(near) == pytest.approx(STEP))
+
+
+def test_windows_follow_the_lag_and_the_width():
+    wide = quantizer_tran.clocked(window=0.040)
+    assert wide.size > quantizer_tran.clocked().size
+    shifted = quantizer_tran.clocked(lag=0.030)
+    assert shifted[0] > quantizer_tran.clocked()[0]
+
+
+def test_resolved_thresholds_take_the_bracket_middle():
+    true = np.asarray(quantizer.DESIGN_THRESHOLDS) + np.array([0.004, -0.009, 0.0, 0.002, 0.011, -0.003, 0.0])
+    levels, bits = window_decisions(true)
+    estimates, errors = quantizer_tran.threshold_errors(levels, bits, STEP)
+    assert np.all(np.abs(estimates - true) <= STEP / 2 + 1e-12)
+    assert errors.max() == pytest.approx(np.max(np.abs(estimates - quantizer.DESIGN_THRESHOLDS)))
+    assert errors[4] == pytest.approx(0.011, abs=STEP / 2)
+
+
+def test_threshold_in_a_gap_reports_the_far_end():
+    true = np.asarray(quantizer.DESIGN_THRESHOLDS, dtype=float)
+    true[2] += 0.035
+    levels, bits = window_decisions(true)
+    _, errors = quantizer_tran.threshold_errors(levels, bits, STEP)
+    low = levels[~bits[:, 2]].max()
+    high = levels[bits[:, 2]].min()
+    assert high - low > 0.030
+    assert errors[2] == pytest.approx(high - quantizer.DESIGN_THRESHOLDS[2])
+    assert errors[2] >= 0.035
+
+
+def test_threshold_in_a_gap_below_reports_the_far_end():
+    true = np.asarray(quantizer.DESIGN_THRESHOLDS, dtype=float)
+    true[5] -= 0.035
+    levels, bits = window_decisions(true)
+    _, errors = quantizer_tran.threshold_errors(levels, bits, STEP)
+    low = levels[~bits[:, 5]].max()
+    assert errors[5] == pytest.approx(quantizer.DESIGN_THRESHOLDS[5] - low)
+    assert errors[5] >= 0.035
+
+
+def test_threshold_errors_refuse_garbled_decisions():
+    levels, bits = window_decisions(quantizer.DESIGN_THRESHOLDS)
+    with pytest.raises(MeasurementError):
+        quantizer_tran.threshold_errors(levels[:-1], bits, STEP)
+    with pytest.raises(MeasurementError):
+        quantizer_tran.threshold_errors(levels, bits[:, :6], STEP)
+
+
+def test_clocked_mean_counts_only_the_clocked_periods():
+    period = 20e-9
+    time = np.linspace(0, 200e-9, 2001)
+    values = np.where(time < 100e-9, 2.0, 5.0)
+    assert quantizer_tran.clocked_mean(time, values, [20e-9, 40e-9], period) == pytest.approx(2.0)
+    assert quantizer_tran.clocked_mean(time, values, [120e-9, 40e-9], period) == pytest.approx(3.5)
+    spike = values.copy()
+    spike[300] = 2.0 + 1e3
+    assert quantizer_tran.clocked_mean(time, spike, [20e-9], period) > 2.0 + 1.0
+
+
+def test_clocked_mean_needs_the_whole_record():
+    time = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        quantizer_tran.clocked_mean(time, np.ones(101), [90e-9], 20e-9)
+    with pytest.raises(MeasurementError):
+        quantizer_tran.clocked_mean(time, np.ones(101), [], 20e-9)
