@@ -300,10 +300,13 @@ crossings and 506 uA at typical (``signoff sim signoff/lullwake.toml
 ota2_ol --corner typical``, schematic), above the 400 uA of its budget,
 since its second stage was raised to 150 uA a side for the loop
 coefficients. ``signoff/pending`` lists it. At ``ss_cold_bcs`` the bench's
-CMFB margin reads 408 deg, which is not a margin: the deck adds 180 deg to
+CMFB margin read 408 deg, which is not a margin: the deck added 180 deg to
 the continuous phase at the crossing without wrapping it, and 408 deg is
-48 deg plus a full turn. The loop's phase there was not examined, and no
-test covers the deck's margin arithmetic yet. No row uses
+48 deg plus a full turn. The deck now wraps each margin to +-180 deg, as
+ota1_ol already did, and reads 48.42 deg there (``signoff sim
+crossings/lullwake.toml ota2_ol --corner ss_cold_bcs``, schematic, commit
+5d0f191). The arithmetic sits in the deck's control script, so no Python
+test covers it. No row uses
 ``ota2_ol``; the ``cmfb_phase_margin`` row comes from the ``loops`` bench,
 which read 55.7 deg at slow in the sign-off run of commit 8a16209.
 
