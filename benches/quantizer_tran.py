@@ -23,12 +23,12 @@ TAIL_WAIT = 85e-9
 PD_HOLD = 140e-9
 READ_OFFSET = 19e-9
 TRIM2 = 8
-# The clock runs only while V2 is within WINDOW of a design threshold, so each
-# threshold keeps the ramp's 6 mV resolution while the clocks between them are
-# skipped. V2 lags the target by about 10 mV (typical), and 24 mV leaves room for a
-# threshold 15 mV off and a few mV more lag at the other corners.
-WINDOW = 0.024
-LAG = 0.010
+# The clock runs only while V2 is expected within WINDOW of a design threshold, so
+# each threshold keeps the ramp's 6 mV resolution while the clocks between them are
+# skipped. V2 lags the target by 9 to 14 mV at typical and slow with mismatch, and
+# these values bracket every threshold up to 15 mV off for any lag from 6 to 18 mV.
+WINDOW = 0.026
+LAG = 0.012
 GATES = [f"{group}{unit}" for group in ("gpp", "gnp", "gpn", "gnn") for unit in range(7)]
 OUTPUTS = [f"d{bit}" for bit in range(7)]
 LADDER = ["tap5", "tap6", "tap7", "vcm", "tap9", "tap10", "tap11"]

@@ -21,11 +21,12 @@ def window_decisions(true_thresholds, lag=0.010):
 def test_windows_keep_the_ramp_step_around_every_threshold():
     kept = quantizer_tran.clocked()
     assert 50 <= kept.size <= 64
-    levels = quantizer_tran.RAMP_START + STEP * (kept + 0.5) - quantizer_tran.LAG
-    for design in quantizer.DESIGN_THRESHOLDS:
-        near = levels[np.abs(levels - design) <= quantizer_tran.WINDOW + 1e-9]
-        assert near.min() <= design - 0.018 and near.max() >= design + 0.018
-        assert np.all(np.diff(near) == pytest.approx(STEP))
+    for lag in np.arange(0.006, 0.0181, 0.001):
+        levels = quantizer_tran.RAMP_START + STEP * (kept + 0.5) - lag
+        for design in quantizer.DESIGN_THRESHOLDS:
+            near = levels[np.abs(levels - design) <= 0.035]
+            assert near.min() <= design - 0.015 + 1e-9 and near.max() >= design + 0.015 - 1e-9
+            assert np.all(np.diff(near) == pytest.approx(STEP))
 
 
 def test_windows_follow_the_lag_and_the_width():
@@ -44,26 +45,36 @@ def test_resolved_thresholds_take_the_bracket_middle():
     assert errors[4] == pytest.approx(0.011, abs=STEP / 2)
 
 
+def gap_middle(bit, above):
+    """The middle of the gap between bit's window and the next one above or below it."""
+    levels, _ = window_decisions(quantizer.DESIGN_THRESHOLDS)
+    design = quantizer.DESIGN_THRESHOLDS[bit]
+    steps = np.diff(levels)
+    gaps = np.nonzero(steps > 2 * STEP)[0]
+    edges = [(levels[index], levels[index + 1]) for index in gaps]
+    low, high = min(edges, key=lambda edge: abs(0.5 * (edge[0] + edge[1]) - design - (0.04 if above else -0.04)))
+    return 0.5 * (low + high), low, high
+
+
 def test_threshold_in_a_gap_reports_the_far_end():
+    middle, low, high = gap_middle(2, above=True)
     true = np.asarray(quantizer.DESIGN_THRESHOLDS, dtype=float)
-    true[2] += 0.035
+    true[2] = middle
     levels, bits = window_decisions(true)
     _, errors = quantizer_tran.threshold_errors(levels, bits, STEP)
-    low = levels[~bits[:, 2]].max()
-    high = levels[bits[:, 2]].min()
-    assert high - low > 0.030
+    assert high - low > 0.020
     assert errors[2] == pytest.approx(high - quantizer.DESIGN_THRESHOLDS[2])
-    assert errors[2] >= 0.035
+    assert errors[2] > middle - quantizer.DESIGN_THRESHOLDS[2]
 
 
 def test_threshold_in_a_gap_below_reports_the_far_end():
+    middle, low, high = gap_middle(5, above=False)
     true = np.asarray(quantizer.DESIGN_THRESHOLDS, dtype=float)
-    true[5] -= 0.035
+    true[5] = middle
     levels, bits = window_decisions(true)
     _, errors = quantizer_tran.threshold_errors(levels, bits, STEP)
-    low = levels[~bits[:, 5]].max()
     assert errors[5] == pytest.approx(quantizer.DESIGN_THRESHOLDS[5] - low)
-    assert errors[5] >= 0.035
+    assert errors[5] > quantizer.DESIGN_THRESHOLDS[5] - middle
 
 
 def test_threshold_errors_refuse_garbled_decisions():
