@@ -25,10 +25,10 @@ READ_OFFSET = 19e-9
 TRIM2 = 8
 # The clock runs only while V2 is expected within WINDOW of a design threshold, so
 # each threshold keeps the ramp's 6 mV resolution while the clocks between them are
-# skipped. V2 lags the target by 9 to 14 mV at typical and slow with mismatch, and
-# these values bracket every threshold up to 15 mV off for any lag from 6 to 18 mV.
+# skipped. V2 lags the target by 6.5 to 14 mV over the corners with mismatch, and
+# these values bracket every threshold up to 15 mV off for any lag from 3 to 18 mV.
 WINDOW = 0.026
-LAG = 0.012
+LAG = 0.0105
 GATES = [f"{group}{unit}" for group in ("gpp", "gnp", "gpn", "gnn") for unit in range(7)]
 OUTPUTS = [f"d{bit}" for bit in range(7)]
 LADDER = ["tap5", "tap6", "tap7", "vcm", "tap9", "tap10", "tap11"]

@@ -21,7 +21,7 @@ def window_decisions(true_thresholds, lag=0.010):
 def test_windows_keep_the_ramp_step_around_every_threshold():
     kept = quantizer_tran.clocked()
     assert 50 <= kept.size <= 64
-    for lag in np.arange(0.006, 0.0181, 0.001):
+    for lag in np.arange(0.003, 0.0181, 0.001):
         levels = quantizer_tran.RAMP_START + STEP * (kept + 0.5) - lag
         for design in quantizer.DESIGN_THRESHOLDS:
             near = levels[np.abs(levels - design) <= 0.035]
