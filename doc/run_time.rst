@@ -518,6 +518,12 @@ moved the integrators.
      -
      -
      -
+   * - maximum step 0.49 ns, on the full 400-clock tone
+     - stopped at 1.69 us, timestep too small at node vdd, 0.29 ns after a
+       rising clock edge
+     -
+     -
+     -
 
 The three attempts to shorten the run were therefore:
 
@@ -550,6 +556,24 @@ therefore meet this stop, at any corner. The comparator notes record a
 stop of the same kind from shorter latch NMOS, which decide faster, but
 that run was not analysed in this way. The 2 ns stop came at the
 clock-edge breakpoint itself and was not analysed further.
+
+The 0.49 ns run was meant as a change that moves nothing, to measure how
+far the tone amplitude scatters when only the chaotic code sequence
+changes. It stopped in the same way, so the deck's own options run through
+by chance as much as by margin. Any change of the circuits or of the
+stepping, at any corner, can meet this stop until the decision is resolved
+by construction.
+
+One way to resolve it was tried. The clock source was written as a PWL
+with the same corners plus points on its flat top 0.2, 0.3 and 0.4 ns after
+each rising edge, which leave the waveform as it is but add breakpoints,
+after each of which ngspice restarts at a tenth of the step. With
+``chgtol=1e-13`` the 30-clock copy then passed 0.230 us but stopped at
+0.451 us, where the step had again doubled to 84 ps after the last point
+and the comparators decided 0.5 ns after the edge. The points would have to
+cover the slowest decision (about 0.9 ns at slow with 1 mV of input), which
+by the same count adds about a fifth to the timepoints, and this was not
+tried.
 
 None of these options is in the deck. The two that ran through would save
 about 7% and 11% of the iterations, both together stopped, and either is
@@ -699,7 +723,10 @@ made here.
   other work on the machine during both runs. The
   merged run is not identical: V1 differed by 7 mV at the first sample,
   during start-up, and the codes from clock 22 on. Why the merged devices
-  start differently was not examined. The extraction script is the
+  start differently was not examined. The full 400-clock tone on the merged
+  copy read -5.9953 dBFS against -5.9966 dBFS and 1.2719 mA against
+  1.2744 mA, with 202,177 iterations against 202,427 and 1664 s of
+  transient time against 1954 s (15% less). The extraction script is the
   sign-off tool's, so the project cannot merge the fingers itself.
 - The quantizer holds 816 of the 1293 MOS (comparators 347, DAC drivers 329,
   flip-flops 140), and all of them switch in every clock. Each break-before-
