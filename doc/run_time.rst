@@ -244,7 +244,7 @@ the CPU time of the whole ``signoff sim`` command.
      - commit 0b54e99
    * - quantizer_tran, after
      - 220 s
-     - 911 s for nominal and 2 samples (bb9bed8)
+     - 927 s for nominal and 2 samples
      - 733 s for nominal and 2 samples
      - commit 49da769, 63 clocks in the ramp
    * - ota1_ol, after
@@ -702,6 +702,18 @@ runs (commit 49da769) against the bench before (commit 0b54e99):
    * - fast, sample 2
      - 12.5157, 12.5159
      - 7,735, 6,313
+     -
+   * - slow
+     - 3.8178, 3.818
+     - 7,496, 6,143
+     - 1104 s, 927 s for the three slow runs
+   * - slow, sample 1
+     - 4.9169, 4.9171
+     - 7,594, 6,220
+     -
+   * - slow, sample 2
+     - 9.0139, 9.014
+     - 7,634, 6,243
      -
 
 The CPU times moved with the other work on the machine, so the timepoints
