@@ -23,6 +23,12 @@ TAIL_WAIT = 85e-9
 PD_HOLD = 140e-9
 READ_OFFSET = 19e-9
 TRIM2 = 7
+# The clock runs only while V2 is expected within WINDOW of a design threshold, so
+# each threshold keeps the ramp's 6 mV resolution while the clocks between them are
+# skipped. V2 lags the target by 6.5 to 14 mV over the corners with mismatch, and
+# these values bracket every threshold up to 15 mV off for any lag from 3 to 18 mV.
+WINDOW = 0.026
+LAG = 0.0105
 GATES = [f"{group}{unit}" for group in ("gpp", "gnp", "gpn", "gnn") for unit in range(7)]
 OUTPUTS = [f"d{bit}" for bit in range(7)]
 LADDER = ["tap5", "tap6", "tap7", "vcm", "tap9", "tap10", "tap11"]
@@ -30,13 +36,23 @@ PREAMP = [f"xquant.xfront.xcomparator{bit}.{side}" for bit in range(7) for side 
 SUPPLIES = ["vam_vdd", "vam_vrefp", "vam_vrefn"]
 
 
+def clocked(start=RAMP_START, step=RAMP_STEP, clocks=CLOCKS, design=quantizer.DESIGN_THRESHOLDS,
+            window=WINDOW, lag=LAG):
+    """Indices of the ramp's clocks whose expected V2 lies within window of a design threshold."""
+    expected = start + step * (np.arange(clocks) + 0.5) - lag
+    near = np.abs(expected[:, None] - np.asarray(design)[None, :]) <= window
+    return np.nonzero(near.any(axis=1))[0]
+
+
 def timeline():
     """Times of the ramp's rising edges, the three sweeps, the two last clocks and power-down.
 
-    With the clock held low, V2 sweeps down, up and down again across every threshold;
-    the last sweep ends with four clocks that take the code back to 0.
+    The target ramps over CLOCKS periods, and the clock rises only in the windows
+    around the thresholds. With the clock held low, V2 then sweeps down, up and down
+    again across every threshold; the last sweep ends with four clocks that take the
+    code back to 0.
     """
-    edges = FIRST_RISE + PERIOD * np.arange(CLOCKS)
+    edges = FIRST_RISE + PERIOD * clocked()
     jumps = FIRST_RISE + PERIOD * CLOCKS + SWEEP * np.arange(3)
     tail = jumps[2] + TAIL_WAIT + PERIOD * np.arange(TAIL_CLOCKS)
     power_down = tail[-1] + PERIOD + 15e-9
@@ -167,6 +183,21 @@ def deck(env):
     return "\n".join(lines), columns
 
 
+def clocked_mean(time, values, edges, period):
+    """Mean of a record over the clock periods that start at the given edges."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or edges[0] < time[0] or edges[-1] + period > time[-1]:
+        raise MeasurementError("clocked mean: the record does not cover every clock period")
+    total = 0.0
+    for edge in edges:
+        inside = (time > edge) & (time < edge + period)
+        span = np.concatenate([[edge], time[inside], [edge + period]])
+        total += np.trapezoid(np.interp(span, time, values), span)
+    return total / (edges.size * period)
+
+
 def measure(time, table, vdd):
     """Every figure of the run, from the table of saved nodes."""
     edges, jumps, tail, power_down, stop = timeline()
@@ -179,8 +210,8 @@ def measure(time, table, vdd):
     # Thresholds from V2 at each rising edge against the bits read before the next
     clock = time, table["clk"]
     rises = quantizer.crossings(*clock, half, "rise", stop=jump)
-    if rises.size != CLOCKS:
-        raise MeasurementError(f"found {rises.size} rising clock edges in the ramp, expected {CLOCKS}")
+    if rises.size != edges.size:
+        raise MeasurementError(f"found {rises.size} rising clock edges in the ramp, expected {edges.size}")
     levels = np.interp(rises, time, v2)
     bits = np.column_stack([np.interp(edges + READ_OFFSET, time, table[name]) for name in OUTPUTS])
     undecided = (bits > 0.1 * vdd) & (bits < 0.9 * vdd)
@@ -223,10 +254,9 @@ def measure(time, table, vdd):
     figures["clock_to_gate_ns"] = 1e9 * float(np.mean(makes))
     figures["clock_to_gate_max_ns"] = 1e9 * float(np.max(makes))
 
-    # Active current of the quantizer and ladder over the ramp, references counted each
-    span = (time >= edges[0]) & (time <= jump)
-    active = sum(abs(np.trapezoid(table[source][span], time[span])) for source in SUPPLIES) / (time[span][-1] - time[span][0])
-    figures["supply_ua"] = 1e6 * active
+    # Active current of the quantizer and ladder over the clocked periods of the ramp,
+    # references counted each
+    figures["supply_ua"] = 1e6 * sum(abs(clocked_mean(time, table[source], edges, PERIOD)) for source in SUPPLIES)
 
     # Power-down: current at the end, lines and outputs cleared
     late = time >= stop - 40e-9
