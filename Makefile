@@ -3,7 +3,7 @@ CONFIG := signoff/lullwake.toml
 PYTHON ?= python3
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup test tone layout picture signoff pending crossings clean
+.PHONY: setup test tone long_tone layout picture signoff pending crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -13,6 +13,10 @@ test:
 
 tone: layout
 	signoff sim $(CONFIG) tone --corner typical
+
+# 1124 clocks of the whole modulator, about two hours of CPU
+long_tone: layout
+	signoff sim $(CONFIG) long_tone --corner typical
 
 # The kit's PCells load only inside klayout, with KLAYOUT_PATH set
 layout:

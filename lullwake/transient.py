@@ -130,9 +130,9 @@ def currents(log):
     return found
 
 
-def simulate(env, name, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window):
+def simulate(env, name, vinp, vinn, pd, first_rise, clocks, trim1, trim2, window, timeout=TIMEOUT):
     text = deck(env, env.header.read_text(), vinp, vinn, pd, first_rise, clocks, trim1, trim2, window)
     folder = env.folder / name
-    log = spice.run(text, folder, name, timeout=TIMEOUT)
+    log = spice.run(text, folder, name, timeout=timeout)
     time, table = spice.read_table(folder / "table.txt", OUTPUTS + INTERNAL)
     return Run(time, table, first_rise, clocks, env.vdd, currents(log))
