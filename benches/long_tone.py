@@ -1,5 +1,6 @@
 """Long coherent tone of the whole modulator"""
 
+import argparse
 import sys
 
 import numpy as np
@@ -14,8 +15,13 @@ TONE_BIN = 11
 TONE_HZ = TONE_BIN / RECORD / decks.CLOCK_PERIOD
 TONE_DBFS = -6
 BANDS = {"750k": 750e3, "1300k": 1.3e6}
+RATE = 1 / decks.CLOCK_PERIOD
 RELEASE = 40e-9
 FIRST_RISE = 50e-9
+CODES_FILE = "long_tone_codes.txt"
+
+# Records that start this many clocks earlier, to show how far each window's figure moves with the start
+EARLIER_STARTS = range(0, 41, 4)
 
 # About two hours of CPU at typical, twice what the tone bench allows
 TIMEOUT = 4 * 3600
@@ -23,16 +29,45 @@ TIMEOUT = 4 * 3600
 
 def figures(codes, label):
     """SNDR of each band with the Hann window, and with the rectangular window for comparison."""
+    record = codes[SETTLE:]
     found = {}
     for band, hertz in BANDS.items():
         for window, suffix in (("hann", ""), ("rectangular", "_rect")):
-            value = spectrum.sndr_db(codes, TONE_BIN, hertz, 1 / decks.CLOCK_PERIOD, window)
-            found[f"{label}sndr_{band}{suffix}_db"] = value
-    found[f"{label}floor_750k_dbc"] = spectrum.floor_dbc(codes, TONE_BIN, 2, spectrum.band_bins(RECORD, BANDS["750k"], 1 / decks.CLOCK_PERIOD))
+            found[f"{label}sndr_{band}{suffix}_db"] = spectrum.sndr_db(record, TONE_BIN, hertz, RATE, window)
+    last = spectrum.band_bins(RECORD, BANDS["750k"], RATE)
+    found[f"{label}floor_750k_dbc"] = spectrum.floor_dbc(record, TONE_BIN, 2, last)
+    found[f"{label}floor_750k_rect_dbc"] = spectrum.floor_dbc(record, TONE_BIN, 2, last, "rectangular")
+
+    # Slide the record's start back over the settled part
+    for window, suffix in (("hann", ""), ("rectangular", "_rect")):
+        spread = [spectrum.sndr_db(codes[SETTLE - shift:SETTLE - shift + RECORD], TONE_BIN, BANDS["750k"], RATE, window)
+                  for shift in EARLIER_STARTS]
+        found[f"{label}sndr_750k{suffix}_low_db"] = min(spread)
+        found[f"{label}sndr_750k{suffix}_high_db"] = max(spread)
     return found
 
 
+def report(codes):
+    if codes.size != CLOCKS:
+        raise MeasurementError(f"expected {CLOCKS} codes, got {codes.size}")
+    amplitude, _, _ = signals.sine_fit(codes[SETTLE:], TONE_BIN / RECORD)
+    print(f"amplitude_dbfs = {signals.dbfs(amplitude):.4f}")
+
+    # Run the ideal loop on the same tone, sampled at the rising edges
+    tone = spectrum.coherent_tone(CLOCKS, TONE_BIN, RECORD, TONE_DBFS)
+    ideal = spectrum.ideal_loop(tone)
+    for name, value in {**figures(codes, ""), **figures(ideal, "ideal_")}.items():
+        print(f"{name} = {value:.2f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", help="measure a saved code record instead of simulating")
+    arguments = parser.parse_args()
+    if arguments.codes:
+        report(signals.finite_array(np.loadtxt(arguments.codes), "saved codes"))
+        return
+
     env = spice.Environment()
     trim1, trim2, _ = trim.search(env)
 
@@ -42,17 +77,10 @@ def main():
     spice.progress(f"{CLOCKS} clocks, tone {TONE_HZ / 1e3:.3f} kHz at {TONE_DBFS} dBFS, trim codes {trim1} and {trim2}")
     run = transient.simulate(env, "long_tone", vinp, vinn, decks.pd_pulse(env.vdd, RELEASE), FIRST_RISE, CLOCKS,
                              trim1, trim2, window, timeout=TIMEOUT)
-    codes = run.codes[SETTLE:]
-    np.savetxt(env.folder / "long_tone_codes.txt", run.codes, fmt="%.6f")
+    np.savetxt(env.folder / CODES_FILE, run.codes, fmt="%.6f")
+    spice.progress(f"codes written to {env.folder / CODES_FILE}")
 
-    # Run the ideal loop on the same tone, sampled at the rising edges
-    tone = spectrum.coherent_tone(CLOCKS, TONE_BIN, RECORD, TONE_DBFS)
-    ideal = spectrum.ideal_loop(tone)[SETTLE:]
-
-    amplitude, _, _ = signals.sine_fit(codes, TONE_BIN / RECORD)
-    print(f"amplitude_dbfs = {signals.dbfs(amplitude):.4f}")
-    for name, value in {**figures(codes, ""), **figures(ideal, "ideal_")}.items():
-        print(f"{name} = {value:.2f}")
+    report(run.codes)
     print(f"trim1_code = {trim1}")
     print(f"trim2_code = {trim2}")
 
