@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from lullwake import decks, signals, spectrum, spice, transient, trim
+from lullwake import charge, decks, signals, spectrum, spice, transient, trim
 from lullwake.signals import MeasurementError
 
 SETTLE = 100
@@ -19,6 +19,11 @@ RATE = 1 / decks.CLOCK_PERIOD
 RELEASE = 40e-9
 FIRST_RISE = 50e-9
 CODES_FILE = "long_tone_codes.txt"
+C1 = 1.25e-12
+
+# A saved table is read at the typical supply, the only corner this bench is run at
+SAVED_VDD = 1.2
+LEVEL_FS = 2 / 7
 
 # Records that start this many clocks earlier, to show how far each window's figure moves with the start
 EARLIER_STARTS = range(0, 41, 4)
@@ -47,6 +52,41 @@ def figures(codes, label):
     return found
 
 
+def input_charge(instants, side):
+    """Time integrals of the differential input source and of its quadrature between successive sample instants."""
+    angle = 2 * np.pi * TONE_HZ * (instants - FIRST_RISE)
+    scale = 2 * side / (2 * np.pi * TONE_HZ)
+    return np.diff(-scale * np.cos(angle)), np.diff(scale * np.sin(angle))
+
+
+def integrator_residual(run):
+    """First integrator's charge error of each clock in level steps, before and after the ISI terms, and those terms.
+
+    V1 is read at each sample instant, so the clock between two samples holds
+    one DAC transition. Its charge step is fitted to the input's charge, V1
+    itself (OTA1's finite gain) and the last three counts. The quadrature
+    term takes up the input path's phase, which would otherwise be left at
+    the tone's own frequency.
+    """
+    v1 = run.at_samples("v1p", "v1n")
+    side = 10 ** (TONE_DBFS / 20) * decks.FULL_SCALE / 2
+    inphase, quadrature = input_charge(run.instants, side)
+    charges = C1 * np.diff(v1)
+    return charge.regress(charges[SETTLE:], run.counts[SETTLE + 1:],
+                          (inphase[SETTLE:], quadrature[SETTLE:], v1[SETTLE:-1]))
+
+
+def report_integrator(run):
+    residual, rest, terms = integrator_residual(run)
+    amplitude = 10 ** (TONE_DBFS / 20)
+    for name, value in terms.items():
+        spice.progress(f"integrator 1 ISI term {name}: {value * 100:+.4f}% of a level step")
+    print(f"v1_residual_pct = {np.std(residual) * 100:.4f}")
+    print(f"v1_residual_limit_750k_db = {charge.residual_limit_db(residual * LEVEL_FS, amplitude, BANDS['750k'], RATE):.2f}")
+    print(f"v1_rest_pct = {np.std(rest) * 100:.4f}")
+    print(f"v1_rest_limit_750k_db = {charge.residual_limit_db(rest * LEVEL_FS, amplitude, BANDS['750k'], RATE):.2f}")
+
+
 def report(codes):
     if codes.size != CLOCKS:
         raise MeasurementError(f"expected {CLOCKS} codes, got {codes.size}")
@@ -63,9 +103,16 @@ def report(codes):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", help="measure a saved code record instead of simulating")
+    parser.add_argument("--table", help="measure a saved transient table (and its codes) instead of simulating")
     arguments = parser.parse_args()
     if arguments.codes:
         report(signals.finite_array(np.loadtxt(arguments.codes), "saved codes"))
+        return
+    if arguments.table:
+        time, table = spice.read_table(arguments.table, transient.OUTPUTS + transient.INTERNAL)
+        run = transient.Run(time, table, FIRST_RISE, CLOCKS, SAVED_VDD, {})
+        report(run.codes)
+        report_integrator(run)
         return
 
     env = spice.Environment()
@@ -81,6 +128,7 @@ def main():
     spice.progress(f"codes written to {env.folder / CODES_FILE}")
 
     report(run.codes)
+    report_integrator(run)
     print(f"trim1_code = {trim1}")
     print(f"trim2_code = {trim2}")
 
