@@ -8,7 +8,7 @@ from lullwake import charge, decks, spectrum, spice
 from lullwake.signals import MeasurementError
 
 START = 25
-CLOCKS = 180
+CLOCKS = 130
 FIRST_RISE = 5e-9
 DECISION = 3e-9
 TONE_BIN = 11
