@@ -104,7 +104,7 @@ drivers' own rise and fall delays cancel. What is left is the skew of the
 flip-flop outputs: the error per transition is proportional to
 (t(q fall) + t(qn rise)) - (t(q rise) + t(qn fall)). A delay that grows with
 the number of units switching at once, such as droop of the gated supply
-(vddg), adds a term in step times |step|.
+(vddg), adds a term in step times \|step\|.
 
 The ``dac_isi`` bench measures this directly. It drives the real flip-flops,
 clock buffer, gated supply and drivers with the ideal loop's codes of the long
