@@ -278,3 +278,7 @@ modified copies of the circuits, with the header and cell netlist of a
      - c8736e8
      - 3.6 min
      - 0.699 uA (quantizer 0.492 uA), no mid-level nodes
+   * - ``signoff sim signoff/lullwake.toml wake``
+     - c8736e8
+     - 19 min
+     - 0.446% FS, static error -0.032% FS
