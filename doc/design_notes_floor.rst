@@ -5,8 +5,8 @@ The long tone converts a coherent -6 dBFS tone at 537.1 kHz (11 periods in
 1024 clocks at 50 MHz) through the whole transistor modulator for 1124
 clocks, and measures the last 1024 codes. You run it with ``make long_tone``,
 which calls ``signoff sim signoff/lullwake.toml long_tone --corner typical``.
-It takes about two hours of CPU on one core, so no sign-off row uses it and
-CI does not run it. The bench writes the codes of every clock to
+It takes about 100 minutes of CPU on one core, so no sign-off row uses it
+and CI does not run it. The bench writes the codes of every clock to
 ``long_tone_codes.txt`` in its run folder, and
 ``python3 -m benches.long_tone --codes FILE`` measures a saved record again
 without simulating.
@@ -217,6 +217,19 @@ Fix, in ``quantizer_dff`` and ``quantizer_driver``:
      -
      - 236.8 uA
 
+The long tone on the fixed drivers stopped
+------------------------------------------
+
+The long tone on commit c8736e8 stopped at 10.55 us (clock 525 of
+1124) with "Timestep too small" on node vdd, after singular-matrix warnings
+on an internal node of a DAC2 segment (``xint2.xdac.xrp1_28``). It had run
+46 minutes of CPU. Cause not found: the same deck on the earlier drivers ran
+all 1124 clocks, and no second long run fitted in the time left, so it is
+not known whether the failure follows the new drivers or is a solver event
+that another step history would pass. The tone bench (400 clocks) was run on
+the fixed drivers at all three corners to check that the sign-off
+transients still complete (see Runs).
+
 Runs
 ----
 
@@ -278,6 +291,10 @@ modified copies of the circuits, with the header and cell netlist of a
      - c8736e8
      - 3.6 min
      - 0.699 uA (quantizer 0.492 uA), no mid-level nodes
+   * - ``signoff sim signoff/lullwake.toml long_tone``
+     - c8736e8
+     - 46 min
+     - stopped at 10.55 us, timestep too small
    * - ``signoff sim signoff/lullwake.toml wake``
      - c8736e8
      - 19 min
