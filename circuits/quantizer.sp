@@ -67,12 +67,8 @@ xm11 sa ckn mb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm12 sa ckp mb vddg sg13_lv_pmos w=0.5u l=0.13u ng=1
 xm13 q sa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm14 q rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-* The q pull-up is sized so that q rises as much later than it falls as qn, the inverter
-* after it, falls later than it rises. Each DAC unit's p side follows q and its n side qn,
-* so the unit's turn-on and turn-off are then equally late, and no charge error follows
-* the number of units that switch.
-xm15 q sa slave1 vddg sg13_lv_pmos w=1.5u l=0.13u ng=1
-xm16 slave1 rst vddg vddg sg13_lv_pmos w=1.5u l=0.13u ng=1
+xm15 q sa slave1 vddg sg13_lv_pmos w=1u l=0.13u ng=1
+xm16 slave1 rst vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
 xm17 qn q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xm18 qn q vddg vddg sg13_lv_pmos w=0.6u l=0.13u ng=1
 xm19 sa ckp qn vss sg13_lv_nmos w=0.3u l=0.13u ng=1
@@ -91,11 +87,6 @@ xm2 na q vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
 xm3 dout na vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xm4 dout na vddg vddg sg13_lv_pmos w=1u l=0.13u ng=1
 xm5 dout pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-
-* local decoupling of the gated supply
-* The NMOS gate lines charge from vddg, so without it every unit that switches delays the
-* edges of the others through vddg's droop.
-xc1 vddg vss cap_cmim w=25.8u l=25.8u  ; 1 pF
 .ends quantizer_driver
 
 .subckt quantizer_side x gp gn pd pdn vddg vdd vss
