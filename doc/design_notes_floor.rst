@@ -167,8 +167,8 @@ before the quantizer's delayed start ends, and fixed codes cannot pull it
 back as the loop does. The mode was dropped, and the fit on the long tone's
 record took its place.
 
-Balanced flip-flop outputs and local vddg decoupling
-----------------------------------------------------
+A driver fix that stopped the slow tone
+---------------------------------------
 
 Two runs of ``dac_isi`` on modified copies of the quantizer split the terms
 (130 clocks each, typical). With vddg tied to VDD through 1 mohm, a probe
@@ -177,7 +177,8 @@ that the product circuit does not have, the step \|step\| term fell from
 comes from vddg's droop and the second from the flip-flop. With q's pull-up
 stack at 2 um instead of 1 um, the \|step\| term went to +0.063%, past zero.
 
-Fix, in ``quantizer_dff`` and ``quantizer_driver``:
+The fix that was tried, in ``quantizer_dff`` and ``quantizer_driver``
+(commit c8736e8):
 
 - The two PMOS of q's pull-up stack (xm15, xm16) are 1.5 um wide, so that
   the skew sum of q and qn is near zero.
@@ -186,7 +187,7 @@ Fix, in ``quantizer_dff`` and ``quantizer_driver``:
   -0.086% to -0.047%, and vddg's lowest point in the run from 1.132 V to
   1.156 V.
 
-.. list-table:: Fixed circuit at typical, schematic
+.. list-table:: Tried circuit at typical, schematic
    :header-rows: 1
 
    * - figure
@@ -217,18 +218,19 @@ Fix, in ``quantizer_dff`` and ``quantizer_driver``:
      -
      - 236.8 uA
 
-The long tone on the fixed drivers stopped
-------------------------------------------
-
-The long tone on commit c8736e8 stopped at 10.55 us (clock 525 of
-1124) with "Timestep too small" on node vdd, after singular-matrix warnings
-on an internal node of a DAC2 segment (``xint2.xdac.xrp1_28``). It had run
-46 minutes of CPU. Cause not found: the same deck on the earlier drivers ran
-all 1124 clocks, and no second long run fitted in the time left, so it is
-not known whether the failure follows the new drivers or is a solver event
-that another step history would pass. The tone bench (400 clocks) was run on
-the fixed drivers at all three corners to check that the sign-off
-transients still complete (see Runs).
+The fix is not in the circuit. The long tone on it stopped at 10.55 us
+(clock 525 of 1124) with "Timestep too small" on node vdd, after
+singular-matrix warnings on an internal node of a DAC2 segment
+(``xint2.xdac.xrp1_28``), and the tone bench at the slow corner stopped the
+same way at 0.99 us, while the earlier drivers had run both. Commit 4369533
+takes the change back, so the drivers and flip-flops are those of 0b54e99
+and the DAC inter-symbol error stays at the size given above. Cause not
+found: the two halves of the change (the pull-up alone, the decoupling alone)
+were each started on the slow tone, and the Runs table says how far they
+got. Until a version of the fix runs every sign-off transient, the model
+must carry the two ISI terms (\|step\| -0.13% and step \|step\| -0.09% of
+a level step at typical) if it is to be held against the transistors within
+2 dB.
 
 Runs
 ----
@@ -295,6 +297,10 @@ modified copies of the circuits, with the header and cell netlist of a
      - c8736e8
      - 46 min
      - stopped at 10.55 us, timestep too small
+   * - ``signoff sim signoff/lullwake.toml tone --corner slow``
+     - e856837 (with c8736e8)
+     - 4 min
+     - stopped at 0.99 us, timestep too small
    * - ``signoff sim signoff/lullwake.toml wake``
      - c8736e8
      - 19 min
