@@ -9,7 +9,9 @@ It takes about 100 minutes of CPU on one core, so no sign-off row uses it
 and CI does not run it. The bench writes the codes of every clock to
 ``long_tone_codes.txt`` in its run folder, and
 ``python3 -m benches.long_tone --codes FILE`` measures a saved record again
-without simulating.
+without simulating. ``--table`` with the run's ``table.txt`` also repeats the
+charge fit of the first integrator. Copy both files elsewhere if you want to
+keep them, because the next run of the bench empties its folder.
 
 The bench prints these figures:
 
@@ -28,6 +30,12 @@ The bench prints these figures:
    * - ``floor_750k_dbc``
      - mean power per bin from bin 2 to 15, tone lobe excluded, relative to
        the tone
+   * - ``v1_residual_pct``, ``v1_rest_pct``
+     - rms charge error of the first integrator per clock, in level steps,
+       before and after the inter-symbol terms (DAC1 inter-symbol error)
+   * - ``v1_residual_limit_750k_db``, ``v1_rest_limit_750k_db``
+     - SNDR in 750 kHz that each error alone would leave, were it added at
+       the input
    * - ``ideal_...``
      - the same figures of the ideal loop, noise transfer function
        (1 - z^-1)^2 with an eight-level quantizer, driven by the same tone
