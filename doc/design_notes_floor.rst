@@ -233,9 +233,11 @@ singular-matrix warnings on an internal node of a DAC2 segment
 same way at 0.99 us, while the earlier drivers had run both. Commit 4369533
 takes the change back, so the drivers and flip-flops are those of 0b54e99
 and the DAC inter-symbol error stays at the size given above. Cause not
-found: the two halves of the change (the pull-up alone, the decoupling alone)
-were each started on the slow tone, and the Runs table says how far they
-got. Until a version of the fix runs every sign-off transient, the model
+found: each half of the change alone (the pull-up, the decoupling) ran all
+400 clocks of the slow tone, as did the circuit of 0b54e99, with the tone
+amplitude at -5.99 dBFS and the active current at 1.113 to 1.115 mA in every
+run. Only the two together stop, so the next attempt should start from
+one half and rerun the long tone and the tone bench at every corner. Until a version of the fix runs every sign-off transient, the model
 must carry the two ISI terms (\|step\| -0.13% and step \|step\| -0.09% of
 a level step at typical) if it is to be held against the transistors within
 2 dB.
@@ -309,6 +311,12 @@ modified copies of the circuits, with the header and cell netlist of a
      - e856837 (with c8736e8)
      - 4 min
      - stopped at 0.99 us, timestep too small
+   * - ``signoff sim signoff/lullwake.toml tone --corner slow`` on copies
+     - 4496c0d with 0b54e99's quantizer, the pull-up alone, the decoupling
+       alone
+     - 47 min each
+     - all 400 clocks: -5.990, -5.995 and -5.990 dBFS, 1.113, 1.115 and
+       1.115 mA, in that order
    * - ``signoff sim signoff/lullwake.toml wake``
      - c8736e8
      - 19 min
