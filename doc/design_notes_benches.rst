@@ -261,3 +261,48 @@ pair with a warning. Both benches use KLU, which the modulator transients
 already use. Every nodeset they keep names a transistor net, which KLU
 needs. A static-error sample now takes about 11 s, and the coefficients run
 at typical about 5 minutes.
+
+The running-loop threshold was the middle of an unresolved bracket
+------------------------------------------------------------------
+
+The loop_threshold bench brackets each threshold between the highest V2
+decided low and the lowest decided high. It printed the middle of that
+bracket as the threshold. In the sign-off run of commit ``8a16209`` the
+-75 mV threshold at typical was bracketed only within 23.7 mV, so its
+13.36 mV passed the 15 mV row while the true error could reach 25 mV. At
+slow the levels around +75 mV overlapped by 0.1 mV, and the middle hid
+that the decisions disagreed there.
+
+Cause: a bracket gives a range, not a value. Its middle is a figure that the
+run did not resolve.
+
+Fix: ``lullwake.quantizer.thresholds`` returns both ends of every bracket and
+bounds each error by the distance of the far end from design, for a gap and
+for an overlap alike. A threshold that was never crossed has no bound, so
+the running-loop bench gives no figure and the quantizer bench fails. The
+quantizer bench and the loop_threshold bench both judge the bound, and the
+loop_threshold bench also prints the widest bracket (``bracket_max_mv``),
+which the project's row ``tone_threshold_bracket`` holds to 5 mV. The tests
+hold a 23.7 mV bracket whose middle lies 0.15 mV from design and read its
+far end, and an overlap that reads the far end of the overlap.
+
+``signoff sim signoff/lullwake.toml loop_threshold --corner typical`` at
+commit ``a8e66d9`` (extracted first integrator, the rest schematic, 180
+clocks, 19 CPU minutes) read a bound of 9.84 mV and a widest bracket of
+16.66 mV, that of the -225 mV threshold (low up to -234.8 mV, high
+from -218.2 mV). The other brackets were 0.9 to 8.5 mV wide.
+
+A 5 mV bracket needs more decisions near each threshold than 150 clocks
+give. In an ideal loop of the same noise transfer function and quantizer,
+driven by the same -2 dBFS 1.2 MHz tone at 40 phases, the widest of the
+seven brackets had a median of 13.2 mV over 150 judged clocks, 10.4 mV over
+210 and 7.8 mV over 270, and fell within 5 mV in none, 5% and 10% of the
+phases. About 600 judged clocks are needed for 80%. Stimuli meant to put
+more decisions near the thresholds did no better in the same model: a
+triangle wave at -1.4 and -0.9 dBFS, a full-scale ramp over 150 to 270
+clocks, a slow sine, and a staircase of slow ramps around each threshold,
+whose brackets came out between 1 and 37.5 mV as the loop fell into limit
+cycles. At 6.5 s of transient a clock, 600 clocks would take about 65 CPU
+minutes a corner, longer than the tone runs that set the sign-off run's
+length, so the bench keeps 180 clocks and the bracket row stands in
+``signoff/pending`` with its figure.
