@@ -78,29 +78,32 @@ bservon 0 xint1.xn i = -20u * tanh((v(v1p) - v(v1n) - v1_mean) / 20m)
 + v(xint1.xota_tail)=0.3 v(xint1.xota_o1a)=0.6 v(xint1.xota_o1b)=0.6 v(xint1.xota_cmn)=0.4
 .options klu
 
+.save v(v1p) v(v1n) v(xint1.xp) v(xint1.xn) @bservon[i]
 .control
 * servo current at codes 5 and 6
-op
-let is5 = @bservon[i]
-let v1d5 = v(v1p) - v(v1n)
-let vg5 = v(xint1.xp) - v(xint1.xn)
-alterparam code = 1
-reset
-op
-let is6 = @bservon[i]
-let v1d6 = v(v1p) - v(v1n)
-let vg6 = v(xint1.xp) - v(xint1.xn)
+* One dc sweep walks the switched unit from code 5 to code 6 in tenths, each
+* point started from the one before. Two separate operating points let a
+* mismatch sample at typical fall to a second solution with the servo at its
+* limit (6.1 % FS read).
+dc vcode 0 1 0.1
+let last = length(v(v1p)) - 1
+let is5 = @bservon[i][0]
+let is6 = @bservon[i][last]
+let v1d5 = v(v1p)[0] - v(v1n)[0]
+let v1d6 = v(v1p)[last] - v(v1n)[last]
+let vg5 = v(xint1.xp)[0] - v(xint1.xn)[0]
+let vg6 = v(xint1.xp)[last] - v(xint1.xn)[last]
 
 * mean code where no servo current is needed
 * Code k stands for (2k - 7)/7 of full scale, and the loop's mean output is
 * the level at which the first integrator needs no extra current.
-let share = op1.is5 / (op1.is5 - is6)
+let share = is5 / (is5 - is6)
 let mean = 3/7 + 2/7 * share
 let error = 100 * (mean - 0.5)
 let magnitude = abs(error)
-let v1d = 1e3 * (op1.v1d5 + share * (v1d6 - op1.v1d5))
-let vg = 1e6 * (op1.vg5 + share * (vg6 - op1.vg5))
-let step = 1e6 * (op1.is5 - is6)
+let v1d = 1e3 * (v1d5 + share * (v1d6 - v1d5))
+let vg = 1e6 * (vg5 + share * (vg6 - vg5))
+let step = 1e6 * (is5 - is6)
 echo "static_error_pct_fs = $&magnitude"
 echo "static_error_signed_pct_fs = $&error"
 echo "v1_mean_mv = $&v1d"

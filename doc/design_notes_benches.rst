@@ -306,3 +306,24 @@ cycles. At 6.5 s of transient a clock, 600 clocks would take about 65 CPU
 minutes a corner, longer than the tone runs that set the sign-off run's
 length, so the bench keeps 180 clocks and the bracket row stands in
 ``signoff/pending`` with its figure.
+
+A static-error sample settled on a second solution
+--------------------------------------------------
+
+The clean-clone sign-off run of commit a8c5581 read 6.12 % FS for the
+static error at typical, mismatch sample 10, against 0.446 % FS; the other
+29 samples read 0.006 to 0.18 % FS. ``signoff sim signoff/lullwake.toml
+static_error --corner typical --samples 10`` repeated it to the digit.
+
+Cause: the deck solved code 5 and code 6 as two separate operating points.
+At code 6 gmin and source stepping failed, ngspice's transient fallback
+settled with the servo at its 20 uA limit (19.69 uA step, 1.16 mV at the
+virtual grounds), and the deck read that point as the circuit's. The
+circuit was not at fault.
+
+Fix: one dc sweep walks the switched unit from code 5 to code 6 in tenths,
+each point started from the one before, and the deck reads both ends of the
+sweep. The same command then read 0.103 % FS for sample 10 and repeated the
+other nine samples to four digits (0.0058 to 0.164 % FS).
+``tests/test_static_error.py`` fails if the deck goes back to two
+operating points.
