@@ -748,3 +748,41 @@ made here.
 - The comparators' decision sets the shortest steps, 25 to 40 ps for about
   1.5 ns after each rising edge. A faster decision shortens that window but
   needs smaller steps, and faster latches stopped the transient before.
+
+Stops of the typical tone run at commit a8c5581
+-----------------------------------------------
+
+The clean-clone sign-off run of commit a8c5581 stopped the typical tone
+transient at 3.71029 us with a timestep too small at node vdd, and
+``signoff sim signoff/lullwake.toml tone --corner typical`` on the same
+commit stopped at the same time (12 minutes of wall time). The rows that
+read that run stand in signoff/pending.
+
+Trials on a 120-clock copy of that deck with ``chgtol=1e-13``, which the
+attempts above showed to stop early (each run alone on one core, schematic
+of every block but the extracted first integrator):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change beside ``chgtol=1e-13``
+     - stop
+     - CPU time
+   * - none
+     - 0.2303 us
+     - 25 s
+   * - 2 fF on each comparator's latch and tail nodes, 1 fF on its buffer
+       outputs (ideal capacitors, a trial only)
+     - 0.2305 us
+     - 27 s
+   * - ``method=trap``
+     - 0.5703 us, with rppd warnings that V(i1,c) exceeds vmax
+     - 69 s
+   * - ``maxord=1`` (backward Euler)
+     - 0.8904 us
+     - 172 s
+
+None of them runs the copy through, so none is in the deck. Runs with
+``reltol=1e-4`` and with ``chgtol=1e-15`` on the same copy, and the full
+typical deck to 3.85 us with the capacitors or with ``method=trap``, were
+started but had not ended when this record was written.
