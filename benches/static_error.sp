@@ -35,9 +35,9 @@ xladder vrefp vrefn tap5 tap6 tap7 vcm tap9 tap10 tap11 pd vdd 0 ladder
 
 * DAC gate lines at code 5, unit 5 switched to make code 6
 * Units 0 to 4 are on (p side to vrefp), unit 6 is off. The lines sit at the
-* rails, where the DAC drivers hold them between clock edges.
-.param code = 0
-vcode code 0 {code}
+* rails, where the DAC drivers hold them between clock edges. The control
+* block's dc sweep walks vcode from 0 (code 5) to 1 (code 6).
+vcode code 0 0
 bgpp5 gpp5 0 v = {vdd} * (1 - v(code))
 bgnp5 gnp5 0 v = {vdd} * (1 - v(code))
 bgpn5 gpn5 0 v = {vdd} * v(code)
