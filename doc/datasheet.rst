@@ -12,10 +12,14 @@ typical (tt, 1.2 V, 27 C), slow (ss, 1.14 V, -40 C, resistors and capacitors
 wcs) and fast (ff, 1.26 V, 85 C, bcs).
 
 The trim codes below are in the first circuit's code sense, C = (0.64 +
-0.045 code) of design. The present banks count the other way, C = (1.32 -
-0.045 code) of design, so that code 0, the reset value of a trim register,
-gives the largest capacitor. Code c in these tables is code 15 - c of the
-present circuit.
+0.045 code) of design. The present banks count the other way, so that code
+0, the reset value of a trim register, gives the largest capacitor. Code c in
+these tables is code 15 - c of the present circuit.
+
+The present schematic banks follow the law C = (1.32 - 0.045 code) of design. In the
+drawn first integrator the TRIM1 steps are smaller than the law and uneven,
+so its code 15 stays above 0.645 of design. TRIM1 is therefore set
+by the trim search and never computed from the law.
 
 Operating conditions
 --------------------
@@ -201,14 +205,23 @@ the committed netlists, listed as typical / slow / fast.
 Known limits
 ------------
 
-These are open and listed in ``signoff/pending``:
+These items of the present circuit are open. ``signoff/pending`` lists each
+one with its best figure and the run that made it.
 
-- The quantizer's thresholds other than zero read outside the
-  ``quantizer_tran`` search window of +-9 mV at every corner. The cause is
-  not found yet.
-- The loop filter's sampled pulse response misses the design by up to 24%
-  (``coefficients`` at typical), because the second integrator's response
-  lags by about 4 ns.
-- DAC1's unit RC/6 is 1.57 ns at the slow corner, over the 1.5 ns budget.
-- The binary output DOUT[2:0], READY, the real-number model and the drawn
-  first integrator are not built yet.
+- The typical tone transient stops with a time step too small shortly
+  after a rising clock edge, before its 400 clocks end. The tone rows and
+  the active current therefore have no figure at typical from the present
+  circuit.
+- At the slow corner the bound on the running loop's threshold error is
+  over 15 mV. The ``loop_threshold`` run does not bracket every threshold
+  within 5 mV in its 180 judged clocks.
+- The unit sigma of DAC1 and DAC2 is above 0.1%, and DAC1's unit current
+  delay is over its 1.5 ns budget. rppd units of this resistance cannot
+  meet both.
+- OTA2 and each comparator's preamplifier draw more current than their
+  budgets. OTA1's gain times frequency at 10 MHz stays under 150 MHz at
+  the crossed corner ff, 1.14 V, 85 C.
+- The real-number model and the logic block (DOUT[2:0], READY) are not
+  built, so the SNDR rows, the model agreement, the model's mismatch
+  samples, the logic's bench, reset test, flow and power-down leakage, and
+  the planted faults of both are not run.

@@ -18,14 +18,17 @@ resets to 0, or a part enabled before its trim is written, leaves the loop
 there.
 
 Fix: the banks count the other way. A set trim bit now opens its units, so
-C(code) = (1.32 - 0.045 code) of design and code 0 is the largest capacitor.
+code 0 is the largest capacitor, and the schematic banks follow the law
+C(code) = (1.32 - 0.045 code) of design. The drawn first integrator departs
+from the law (below).
 The gate drive of each bit's switches is swapped in ``circuits/capbank1.sp``
 and ``capbank2.sp``, and the drawn first integrator follows, because
 ``layout/integrator1.py`` reads its nets from the netlist. The trim search
 solves its first point at code 0, where every bank switch is on. The
-``integrator1_alone`` row is read at code 7, the capacitor nearest design,
-which is the capacitor of the old code 8, so its 2.32 to 3.90 MHz bounds
-still mean that codes 2 to 13 can reach the design frequency. ``bank_ron``
+``integrator1_alone`` row is read at code 7, the capacitor of the old code
+8. Its 2.32 to 3.90 MHz bounds are set from the law, under which code 7 is
+the capacitor nearest design and codes 2 to 13 can reach the design
+frequency. ``bank_ron``
 takes the MSB step between codes 7 and 15, and ``ota1_ol`` and
 ``quantizer_tran`` moved their fixed code from 8 to 7 to keep their
 capacitor.
@@ -120,6 +123,28 @@ loop converts the tone, but 8% of its codes are 0 or 7 and V2 reaches
 0.48 V, against the plan's 0.44 V, so code 0 at slow is a degraded loop
 rather than a trimmed one. The model sweep of both codes at each corner,
 which would give the stable range for the datasheet, is not built yet.
+
+The drawn TRIM1 bank's steps are smaller than the law
+-----------------------------------------------------
+
+The law holds for the schematic banks. In the drawn first integrator the
+TRIM1 steps are smaller than the law and uneven, so its code 15 stays above
+0.645 of design. TRIM1 is therefore set by the trim search,
+which measures the integrator in circuit, and never computed from the law.
+
+Cause: the layout puts wiring capacitance on each bit's switched plate node,
+which keeps part of an opened unit in circuit. In the extracted netlist of
+commit ``8c3f845`` (``signoff extract signoff/integrator1.toml
+integrator1``), bit 0's plate node on the positive side has 6.2 fF to
+ground and 3.0 to 4.3 fF to each of the other bits' plate nodes. The unit
+sizes in ``circuits/capbank1.sp`` subtract only the switches' own off-state
+part. The ``bank_ron`` bench measures the capacitance by code on the
+schematic banks only, so it does not show the drawn bank's steps.
+
+Fix: none in the circuit. The trim search absorbs the smaller steps, and
+the ``ugf`` row, which holds the searched code, is met at every corner in
+the sign-off run of commit ``8a16209`` (worst 4.18% against 8%, extracted
+first integrator).
 
 The hold's mirror had a floating series switch
 ----------------------------------------------

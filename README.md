@@ -71,7 +71,7 @@ The DAC unit sigma and the DAC1 delay budget cannot both be met with rppd units 
 | IBIAS | bias in | 10 uA into the pin, always on |
 | CLK | digital in | 50 MHz |
 | PD | digital in | power-down, active high, asynchronous; after it falls the quantizer holds D[6:0] at 0000000 and every DAC switch open for about 200 ns |
-| TRIM1[3:0], TRIM2[3:0] | digital in | static capacitor-bank codes, C = (1.32 - 0.045 code) of design; code 0, the reset value of a trim register, is the largest capacitor |
+| TRIM1[3:0], TRIM2[3:0] | digital in | static capacitor-bank codes; code 0, the reset value of a trim register, is the largest capacitor. The schematic banks follow C = (1.32 - 0.045 code) of design. The drawn first integrator's TRIM1 steps are smaller and uneven, so its code 15 stays above 0.645 of design, and TRIM1 is set by the trim search, never computed from this law. |
 | D[6:0] | digital out | thermometer code, valid after the falling clock edge, cleared in PD |
 
 The output code is the count of ones in D[6:0]; k ones stand for (2k - 7)/7 of full scale. The binary output DOUT[2:0] and the READY flag of the logic block are not built yet. When the logic is built, the power-down bench must hold its transistor netlist with PD high and the clock stopped, within 0.6 uA at ff, 1.26 V, 85 C, and its switching current must count in the active figure.
