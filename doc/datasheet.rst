@@ -16,10 +16,10 @@ The trim codes below are in the first circuit's code sense, C = (0.64 +
 0, the reset value of a trim register, gives the largest capacitor. Code c in
 these tables is code 15 - c of the present circuit.
 
-The present schematic banks follow the law C = (1.32 - 0.045 code) of design. In the
-drawn first integrator the TRIM1 steps are smaller than the law and uneven,
-so its code 15 stays above 0.645 of design. TRIM1 is therefore set
-by the trim search and never computed from the law.
+The present schematic banks follow the law C = (1.32 - 0.045 code) of
+design. In the drawn first integrator the TRIM1 steps are smaller than the
+law and uneven, so its code 15 stays above 0.645 of design. TRIM1 is
+therefore set by the trim search and never computed from the law.
 
 Operating conditions
 --------------------

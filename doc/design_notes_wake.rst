@@ -28,10 +28,9 @@ solves its first point at code 0, where every bank switch is on. The
 ``integrator1_alone`` row is read at code 7, the capacitor of the old code
 8. Its 2.32 to 3.90 MHz bounds are set from the law, under which code 7 is
 the capacitor nearest design and codes 2 to 13 can reach the design
-frequency. ``bank_ron``
-takes the MSB step between codes 7 and 15, and ``ota1_ol`` and
-``quantizer_tran`` moved their fixed code from 8 to 7 to keep their
-capacitor.
+frequency. ``bank_ron`` takes the MSB step between codes 7 and 15, and
+``ota1_ol`` and ``quantizer_tran`` moved their fixed code from 8 to 7 to keep
+their capacitor.
 
 Code figures recorded before commit ``ed2f1de`` (the datasheet, the
 crossings, the loop-filter notes and the sign-off run of ``8a16209``) are in
@@ -127,10 +126,10 @@ which would give the stable range for the datasheet, is not built yet.
 The drawn TRIM1 bank's steps are smaller than the law
 -----------------------------------------------------
 
-The law holds for the schematic banks. In the drawn first integrator the
-TRIM1 steps are smaller than the law and uneven, so its code 15 stays above
-0.645 of design. TRIM1 is therefore set by the trim search,
-which measures the integrator in circuit, and never computed from the law.
+In the drawn first integrator the TRIM1 steps are smaller than the law and
+uneven, so its code 15 stays above 0.645 of design. TRIM1 is therefore set
+by the trim search, which measures the integrator in circuit, and never
+computed from the law.
 
 Cause: the layout puts wiring capacitance on each bit's switched plate node,
 which keeps part of an opened unit in circuit. In the extracted netlist of
