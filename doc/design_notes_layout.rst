@@ -46,6 +46,30 @@ device could end up more than 20 um from both.
 Fix: gate straps are at least 0.32 um long, and ptaps and ntaps are placed
 every 15 um of devices.
 
+The middle of the input quad was out of reach of its taps
+---------------------------------------------------------
+
+LU.b asks that every part of an N+ active area outside an NWell lie within
+20 um of a substrate tie. The middle of the input pair's quad lay farther
+than that. The DRC of the sign-off run did not report it, because the kit's
+deck flags an N+ area only when no part of it comes within 20 um of a tie.
+
+Cause: the quad is one member of its row, 51.2 um wide and 20.6 um tall, and
+a row places its ptaps only beside its members. The middle of the quad lay
+about 26 um from both.
+
+Fix: a 1 um ptap runs up the middle of the quad through both halves, 0.6 um
+clear of the devices beside it. The two devices of each half are 3.8 um
+apart to hold it. It lies in the middle of both pairs, so their common
+centroid does not move. The row builder now refuses a member that the taps
+beside it cannot reach, unless the member holds a tap of its own.
+
+With this fix, a KLayout check of every part of the N+ active area outside
+NWell (LU.b) and of the P+ active area inside NWell (LU.a), with the ties
+grown by 20 um in 0.5 um octagon steps as the kit's deck grows them, finds
+no part out of reach in the drawn integrator1. ``signoff run
+signoff/integrator1.toml --only drc,lvs`` passes on the same layout.
+
 Bank bit lines blocked the switches
 -----------------------------------
 

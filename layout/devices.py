@@ -1,5 +1,7 @@
 """Kit PCells with their straps and access points"""
 
+import math
+
 import klayout.db as db
 
 from route import COLUMN
@@ -20,6 +22,9 @@ LATERAL = 800
 TAIL = 600
 TAIL_JOG = 745
 WELL_MARGIN = 1300
+# LU.a and LU.b: every part of an active area within 20 um of a tap of its well
+TAP_REACH = 20000
+TAP_SIZE = 1000
 
 
 def um_text(value):
@@ -194,15 +199,18 @@ def capacitor(kit, device, tab_x=None):
     return element
 
 
-def tap(kit, kind, net, side="up", size=1000):
-    """A ptap1 or ntap1 with its access in the middle; the ntap is 1 um wide for NBL.a."""
-    cell = kit.cell(kind, w=um_text(size / 1000), l=um_text(size / 1000))
+def tap(kit, kind, net, side="up", size=TAP_SIZE, height=None):
+    """A ptap1 or ntap1 size wide and height tall (square unless given), with its access
+    in the middle of its top square; the ntap is 1 um wide for NBL.a."""
+    height = height or size
+    cell = kit.cell(kind, w=um_text(size / 1000), l=um_text(height / 1000))
     element = Element(f"{kind}_{net}")
     metal = boxes(cell, "metal1")
     element.instance(cell, db.Trans(), [(box, net) for box in metal])
     x = size // 2 // 5 * 5
-    stack(element, x, x, 1, 2, net, base=False)
-    element.access(net, x, x, 2, side)
+    y = (height - size // 2) // 5 * 5
+    stack(element, x, y, 1, 2, net, base=False)
+    element.access(net, x, y, 2, side)
     return element
 
 
@@ -232,7 +240,11 @@ def well(kit, name, members, net, side="up", gap=600, tap_every=15000, mirrored=
 
 def substrate(kit, name, members, side="up", gap=600, tap_every=15000, mirrored=(), avoid=(), origin=0,
               net="vss"):
-    """NMOS side by side with ptaps at both ends and every tap_every nm between (LU.b asks for 20 um)."""
+    """NMOS side by side with ptaps at both ends and every tap_every nm between (LU.b asks for 20 um).
+
+    A member that the taps beside it do not reach brings a tap of its own
+    inside it (the input pair's quad).
+    """
     return tied(kit, name, members, "ptap1", net, side, gap, tap_every, mirrored, False, avoid, origin)
 
 
@@ -241,6 +253,7 @@ def tied(kit, name, members, kind, net, side, gap, tap_every, mirrored, nwell, a
     run = 0
     for member in members:
         width = member.bbox().width()
+        reach_check(member, kind, gap)
         if run and run + width > tap_every:
             items.append(tap(kit, kind, net, side))
             run = 0
@@ -251,6 +264,17 @@ def tied(kit, name, members, kind, net, side, gap, tap_every, mirrored, nwell, a
     if nwell:
         element.box("nwell", *well_box(element))
     return element
+
+
+def reach_check(member, kind, gap):
+    """Refuses a member whose top middle lies beyond TAP_REACH of the 1 um taps beside it,
+    which stand gap away at the foot of the row, unless it holds a tap of its own."""
+    if any(cell.name.startswith(kind) for cell, _, _ in member.instances):
+        return
+    box = member.bbox()
+    if math.hypot(box.width() / 2 + gap, box.height() - TAP_SIZE) > TAP_REACH:
+        raise ValueError(f"{member.name}: {box.width() / 1000:.1f} by {box.height() / 1000:.1f} um "
+                         f"is beyond {TAP_REACH / 1000:g} um of the {kind} beside it; give it a tap inside")
 
 
 def well_box(element):

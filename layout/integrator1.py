@@ -24,6 +24,11 @@ TOP = "integrator1"
 GROUP_GAP = 4600
 ROW_GAP = 1200
 
+# The input quad: its lower half's shift, and the gap between the devices of
+# a half that holds the ptap strip (1.0 um, 0.6 um clear of each side)
+QUAD_SHIFT = 1600
+QUAD_GAP = 3800
+
 
 class Drawing:
     """The devices of the netlist, each drawn exactly once."""
@@ -209,13 +214,7 @@ def main():
     ]
 
     # Draw the input pair as a cross-coupled quad, its lower half shifted so that its stubs pass the upper half
-    pair_a = draw.mos("xota.xm1a", 2)
-    pair_b = draw.mos("xota.xm1b", 2)
-    quad = Element("input_pair")
-    lower = pack("pair_lower", [pair_b[0], pair_a[0]], 1200)
-    upper = pack("pair_upper", [pair_a[1], pair_b[1]], 1200)
-    quad.add(lower, db.Trans(1600, 0))
-    quad.add(upper, db.Trans(0, lower.bbox().height() + 1200))
+    quad = input_quad(draw)
     nmos_two = [
         draw.mos("xota.xm3a"), quad, draw.mos("xota.xm3b"), draw.mos("xota.xmt"),
         draw.mos("xota.xmc"), draw.mos("xota.xft_t"),
@@ -265,6 +264,33 @@ def main():
           f"{len(devices)} devices, {len(conflicts)} conflicts")
     if conflicts:
         sys.exit(1)
+
+
+def input_quad(draw):
+    """The input pair as a cross-coupled quad with a ptap strip down its middle.
+
+    The lower half sits QUAD_SHIFT to the right, so that its stubs pass
+    the upper half. The quad is about 54 um wide, and its middle would lie
+    26 um from the taps at its ends (LU.b asks for 20 um), so a 1 um ptap
+    runs up both halves between their devices. The halves are QUAD_GAP
+    apart, so that the strip clears both by 0.6 um and its stub clears
+    their nearest stubs by more than a column. The strip is in the middle
+    of both pairs, so it leaves their common centroid where it was.
+    """
+    pair_a = draw.mos("xota.xm1a", 2)
+    pair_b = draw.mos("xota.xm1b", 2)
+    quad = Element("input_pair")
+    lower = pack("pair_lower", [pair_b[0], pair_a[0]], QUAD_GAP)
+    upper = pack("pair_upper", [pair_a[1], pair_b[1]], QUAD_GAP)
+    rise = lower.bbox().height() + 1200
+    quad.add(lower, db.Trans(QUAD_SHIFT, 0))
+    quad.add(upper, db.Trans(0, rise))
+    height = (quad.bbox().top - 500) // 10 * 10
+    strip = tap(draw.kit, "ptap1", "vss", height=height)
+    left = QUAD_SHIFT + pair_b[0].bbox().width()
+    right = pair_a[1].bbox().width() + QUAD_GAP
+    quad.add(strip, db.Trans(((left + right) // 2 - 500) // 5 * 5, 0))
+    return quad
 
 
 def place_spread(row, items, span, gap=GROUP_GAP, avoid=()):

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 
 import arrays  # noqa: E402
+import devices  # noqa: E402
 import netlist  # noqa: E402
 import route  # noqa: E402
 import shapes  # noqa: E402
@@ -70,6 +71,25 @@ def test_unit_map_gives_binary_bits_about_one_centre():
             assert sum(row for row, _ in places) / len(places) == pytest.approx(1.5)
             assert sum(column for _, column in places) / len(places) == pytest.approx(1.5)
     assert list(cells.values()).count("dummy") == 1
+
+
+def test_members_out_of_reach_of_the_row_taps_are_refused():
+    # The input quad, 51.2 um by 20.6 um, once stood between two ptaps only
+    quad = shapes.Element("quad")
+    quad.box("activ", 0, 0, 51200, 20600)
+    with pytest.raises(ValueError, match="quad"):
+        devices.reach_check(quad, "ptap1", 600)
+    # With a tap of its own it is accepted, and a tap of the other well does not count
+    layout = db.Layout()
+    holder = quad.transformed(db.Trans())
+    holder.instance(layout.create_cell("ptap1"), db.Trans(25000, 0))
+    devices.reach_check(holder, "ptap1", 600)
+    with pytest.raises(ValueError):
+        devices.reach_check(holder, "ntap1", 600)
+    # A 36.5 um by 6.8 um PMOS between its ntaps is reached
+    wide = shapes.Element("wide")
+    wide.box("activ", 0, 0, 36500, 6800)
+    devices.reach_check(wide, "ntap1", 600)
 
 
 def test_stack_pads_and_cuts():
