@@ -327,3 +327,29 @@ sweep. The same command then read 0.103 % FS for sample 10 and repeated the
 other nine samples to four digits (0.0058 to 0.164 % FS).
 ``tests/test_static_error.py`` fails if the deck goes back to two
 operating points.
+
+The cold slow unity-gain point failed its operating point
+---------------------------------------------------------
+
+In the clean-clone sign-off run of commit 5d7296b, the ``ugf`` bench gave
+no value at slow, -40 C, 1.14 V. The short session that solves the loop
+filter's operating point before the held-code AC run failed in dynamic
+gmin, true gmin and source stepping and in the transient fallback, with a
+time step too small at node vdd. ``signoff sim signoff/lullwake.toml ugf
+--corner slow --at temp=-40 --at vdd=1.14`` repeated the failure. The other
+17 points of the row gave values.
+
+Cause: that session started Newton from the guess (integrators at the
+common mode, latches cleared), which the loop filter reaches only through
+gmin stepping. Whether the stepping gets there depends on the order of the
+matrix. The ptap strip added to the input quad in that commit renumbers
+the extracted integrator's nets and devices but changes no dc path, and at
+commit a2968bb the same point had converged by dynamic gmin stepping. The
+circuit was not at fault.
+
+Fix: the bench starts that session from the trim search's solved point at
+27 C and 1.2 V on transistor nets, the same loop filter at another
+temperature and supply. The same command then solved the point directly in
+3.3 s, with every latch cleared, and read 3.6678 % (3.2999 MHz at TRIM1
+code 13), as it read at commit a2968bb. ``tests/test_trim.py`` fails if the
+seeded session goes back to the guess.

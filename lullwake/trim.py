@@ -1,6 +1,7 @@
 """Capacitor-bank trim search"""
 
 import math
+from pathlib import Path
 
 from . import decks, spice
 from .netlist import expanded, klu_nodesets
@@ -101,7 +102,7 @@ def ugf_control(vdd, pairs, sweep=COARSE):
     return "\n".join(lines)
 
 
-def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
+def solve(env, netlist, control, name, timeout=SESSION_LIMIT, seed=None):
     """Runs a session of analyses with Newton started at the netlist's own operating point.
 
     From the guessed state an operating point of the loop filter takes about
@@ -112,8 +113,20 @@ def solve(env, netlist, control, name, timeout=SESSION_LIMIT):
     twenty times faster than the default solver. KLU cannot take a nodeset on
     a net that joins only rppd ends, so the main session keeps the nodesets on
     transistor nets alone.
+
+    seed names an earlier session of the same loop filter at another
+    temperature or supply (the trim search's). Its short session's node
+    voltages on transistor nets then start the short session here in place
+    of the guess. At slow, -40 C and 1.14 V, gmin and source stepping from
+    the guess failed, and Newton from the search's point at 27 C and 1.2 V
+    converged without stepping (benches' design notes).
     """
-    guess = "\n".join([netlist, nodesets(env.params["vcm"]), ".options klu"])
+    if seed:
+        start = spice.nodesets_from(Path(env.folder) / f"{seed}_start.ic")
+        first = klu_nodesets(start, expanded(netlist))
+    else:
+        first = nodesets(env.params["vcm"])
+    guess = "\n".join([netlist, first, ".options klu"])
     start = spice.operating_point(guess, env.folder, f"{name}_start")
     kept = klu_nodesets(start, expanded(netlist))
     spice.progress(f"main session on KLU with {len(kept.splitlines())} of {len(start.splitlines())} nodesets, "
@@ -161,11 +174,14 @@ def choose(found):
     return trim1, trim2
 
 
+SEARCH_SESSION = "trim_search"
+
+
 def search(env):
     """Codes for both banks at 27 C and 1.2 V for the corner's process."""
     header = env.header_at(SEARCH_TEMP, SEARCH_VDD)
     log = solve(env, ugf_netlist(env, header, SEARCH_VDD), ugf_control(SEARCH_VDD, [(code, code) for code in CODES]),
-                "trim_search")
+                SEARCH_SESSION)
     found = parse_ugf(log, CODES)
     for code in CODES:
         spice.progress(f"code {code:2d}: integrator1 {found[code][0] / 1e6:.3f} MHz, "

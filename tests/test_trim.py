@@ -116,3 +116,54 @@ def test_choose_fails_at_either_end_of_a_bank():
         trim.choose(sweep(15, 8, scale1=0.9))
     with pytest.raises(MeasurementError, match="TRIM2 landed on code 0"):
         trim.choose(sweep(7, 0, scale2=1.2))
+
+
+NETLIST = """* a transistor net and a resistor-only net
+xm1 out in 0 0 sg13_lv_nmos w=1u l=1u
+r1 in mid 1k
+r2 mid 0 1k
+"""
+
+
+class FakeEnv:
+    def __init__(self, folder):
+        self.folder = folder
+        self.params = {"vcm": 0.6}
+
+
+def capture(monkeypatch):
+    decks_run = {}
+
+    def operating_point(text, folder, name):
+        decks_run["start"] = text
+        return ".nodeset v(out)=0.5"
+
+    def run(text, folder, name, timeout):
+        decks_run["main"] = text
+        return ""
+    monkeypatch.setattr(trim.spice, "operating_point", operating_point)
+    monkeypatch.setattr(trim.spice, "run", run)
+    return decks_run
+
+
+def test_solve_starts_from_the_guess_without_a_seed(tmp_path, monkeypatch):
+    decks_run = capture(monkeypatch)
+    trim.solve(FakeEnv(tmp_path), NETLIST, ".control\n.endc", "point")
+    assert "v(v1p)=0.6" in decks_run["start"] and ".options klu" in decks_run["start"]
+
+
+def test_solve_starts_from_the_seed_on_transistor_nets(tmp_path, monkeypatch):
+    # The slow point at -40 C and 1.14 V failed from the guess and was solved from the search's point
+    (tmp_path / "trim_search_start.ic").write_text(
+        "* Intermediate Transient Solution\n.ic v(out) = 0.41\n.ic v(in) = 0.6\n.ic v(mid) = 0.3\n")
+    decks_run = capture(monkeypatch)
+    trim.solve(FakeEnv(tmp_path), NETLIST, ".control\n.endc", "point", seed=trim.SEARCH_SESSION)
+    start = decks_run["start"]
+    assert ".nodeset v(out)=0.41" in start and ".nodeset v(in)=0.6" in start
+    assert "v(mid)" not in start and "v(v1p)" not in start
+
+
+def test_solve_refuses_a_missing_seed(tmp_path, monkeypatch):
+    capture(monkeypatch)
+    with pytest.raises(MeasurementError):
+        trim.solve(FakeEnv(tmp_path), NETLIST, ".control\n.endc", "point", seed=trim.SEARCH_SESSION)
