@@ -54,15 +54,16 @@ LU.b asks that every part of an N+ active area outside an NWell lie within
 than that. The DRC of the sign-off run did not report it, because the kit's
 deck flags an N+ area only when no part of it comes within 20 um of a tie.
 
-Cause: the quad is one member of its row, 51.2 um wide and 20.6 um tall, and
-a row places its ptaps only beside its members. The middle of the quad lay
-about 26 um from both.
+Cause: the quad was one member of its row, 51.2 um wide and 20.6 um tall,
+and a row places its ptaps only beside its members. The middle of the quad
+lay about 26 um from both.
 
-Fix: a 1 um ptap runs up the middle of the quad through both halves, 0.6 um
-clear of the devices beside it. The two devices of each half are 3.8 um
-apart to hold it. It lies in the middle of both pairs, so their common
-centroid does not move. The row builder now refuses a member that the taps
-beside it cannot reach, unless the member holds a tap of its own.
+Fix: a 1 um ptap runs up the middle of the quad through both halves, its
+active area 0.6 um clear of the Metal2 straps of the devices beside it. The
+two devices of each half stand 3.8 um apart, strap to strap, to hold it.
+It lies in the middle of both pairs, so their common centroid does not
+move. The row builder now refuses a member that the taps beside it cannot
+reach, unless the member holds a tap of its own.
 
 With this fix, a KLayout check of every part of the N+ active area outside
 NWell (LU.b) and of the P+ active area inside NWell (LU.a), with the ties
