@@ -208,13 +208,8 @@ Known limits
 These items of the present circuit are open. ``signoff/pending`` lists each
 one with its best figure and the run that made it.
 
-- The typical tone transient stops with a time step too small shortly
-  after a rising clock edge, before its 400 clocks end. The tone rows and
-  the active current therefore have no figure at typical from the present
-  circuit.
-- At the slow corner the bound on the running loop's threshold error is
-  over 15 mV. The ``loop_threshold`` run does not bracket every threshold
-  within 5 mV in its 180 judged clocks.
+- The ``loop_threshold`` run does not bracket every threshold within 5 mV
+  in its 180 judged clocks.
 - The unit sigma of DAC1 and DAC2 is above 0.1%, and DAC1's unit current
   delay is over its 1.5 ns budget. rppd units of this resistance cannot
   meet both.

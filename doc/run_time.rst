@@ -755,8 +755,15 @@ Stops of the typical tone run at commit a8c5581
 The clean-clone sign-off run of commit a8c5581 stopped the typical tone
 transient at 3.71029 us with a timestep too small at node vdd, and
 ``signoff sim signoff/lullwake.toml tone --corner typical`` on the same
-commit stopped at the same time (12 minutes of wall time). The rows that
-read that run stand in signoff/pending.
+commit stopped at the same time (12 minutes of wall time).
+
+In the clean-clone sign-off runs of commits 5d7296b and 393cae7 the typical
+tone transient reached its 400 clocks, and the tone rows and the active
+current passed. Since commit 5d7296b the input quad holds a ptap strip,
+which renumbers the extracted first integrator's nets and devices, moves
+some of its wiring capacitance and changes no dc path; the deck and its
+options are the same. No option tried here removes the stop by
+construction, so it can come back whenever the extracted netlist changes.
 
 Trials on a 120-clock copy of that deck with ``chgtol=1e-13``, which the
 attempts above showed to stop early (each run alone on one core, schematic
