@@ -9,7 +9,7 @@ sys.path.insert(0, HERE)
 import klayout.db as db
 
 from arrays import SEGMENT_PITCH, cap_bank, resistor_array, string_order
-from devices import Kit, capacitor, mos, pack, resistor, substrate, tap, well, well_box
+from devices import TAP_SIZE, Kit, capacitor, mos, pack, resistor, substrate, tap, well, well_box
 from netlist import flatten, subcircuits
 from route import COLUMN, Block, Channel, Row
 from shapes import Canvas, Element, label
@@ -25,7 +25,8 @@ GROUP_GAP = 4600
 ROW_GAP = 1200
 
 # The input quad: its lower half's shift, and the gap between the devices of
-# a half that holds the ptap strip (1.0 um, 0.6 um clear of each side)
+# a half. Both gaps overlap over QUAD_GAP - QUAD_SHIFT = 2.2 um, which holds
+# the 1 um ptap strip 0.6 um clear of each side.
 QUAD_SHIFT = 1600
 QUAD_GAP = 3800
 
@@ -289,7 +290,7 @@ def input_quad(draw):
     strip = tap(draw.kit, "ptap1", "vss", height=height)
     left = QUAD_SHIFT + pair_b[0].bbox().width()
     right = pair_a[1].bbox().width() + QUAD_GAP
-    quad.add(strip, db.Trans(((left + right) // 2 - 500) // 5 * 5, 0))
+    quad.add(strip, db.Trans(((left + right) // 2 - TAP_SIZE // 2) // 5 * 5, 0))
     return quad
 
 

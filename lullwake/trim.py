@@ -121,14 +121,14 @@ def solve(env, netlist, control, name, timeout=SESSION_LIMIT, seed=None):
     the guess failed, and Newton from the search's point at 27 C and 1.2 V
     converged without stepping (benches' design notes).
     """
+    lines = expanded(netlist)
     if seed:
-        start = spice.nodesets_from(Path(env.folder) / f"{seed}_start.ic")
-        first = klu_nodesets(start, expanded(netlist))
+        first = klu_nodesets(spice.nodesets_from(Path(env.folder) / f"{seed}_start.ic"), lines)
     else:
         first = nodesets(env.params["vcm"])
     guess = "\n".join([netlist, first, ".options klu"])
     start = spice.operating_point(guess, env.folder, f"{name}_start")
-    kept = klu_nodesets(start, expanded(netlist))
+    kept = klu_nodesets(start, lines)
     spice.progress(f"main session on KLU with {len(kept.splitlines())} of {len(start.splitlines())} nodesets, "
                    "those on transistor nets")
     return spice.run("\n".join([netlist, kept, ".options klu", control]), env.folder, name, timeout)
