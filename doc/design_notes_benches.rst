@@ -349,7 +349,8 @@ circuit was not at fault.
 
 Fix: the bench starts that session from the trim search's solved point at
 27 C and 1.2 V on transistor nets, the same loop filter at another
-temperature and supply. The same command then solved the point directly in
-3.3 s, with every latch cleared, and read 3.6678 % (3.2999 MHz at TRIM1
-code 13), as it read at commit a2968bb. ``tests/test_trim.py`` fails if the
-seeded session goes back to the guess.
+temperature and supply. The same command at commit 393cae7 then solved the
+point directly in 3.3 s, with every latch cleared, and read 3.6678 %
+(3.2999 MHz at TRIM1 code 13; extracted first integrator, every other block
+schematic), as it read at commit a2968bb. ``tests/test_trim.py`` fails if
+the seeded session goes back to the guess.
